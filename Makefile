@@ -1,0 +1,48 @@
+# Punzel channel
+
+PYTHON ?= python3
+VENV := build/venv
+COSIM := build/cosim/tot_counter_cosim.so
+RTL := rtl/tot_counter_cosim.sv rtl/tot_counter.sv
+NGSPICE_SCRIPTS := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../share/ngspice/scripts/src
+
+.PHONY: all hit test pytest signoff clean
+
+all: $(COSIM) $(VENV)/done
+
+# Python for the measurement scripts
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# Counter library that d_cosim loads
+# vlnggen converts and compiles; its own link step left no library here, so the link is made below.
+$(COSIM): $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	test -f build/cosim/_obj_dir/Vlng__ALL.a || { cat build/cosim/vlnggen.log; exit 1; }
+	cd build/cosim && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o _obj_dir/verilated_threads.o \
+		_obj_dir/Vlng__ALL.a -pthread -lpthread -o tot_counter_cosim.so
+
+# Main job: a 6000 e hit at typical
+hit: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/punzel.toml hit --corner tt
+
+# Tests
+pytest: all
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* Channel supply, trim range current and code
+
+.param code=16
+
+* supply, and the trim range current from the periphery's own supply
+Vdd vdda 0 {vdd}
+Vperiphery periphery 0 {vdd}
+Iref periphery iref 100n
+Rref iref 0 10G
+
+* trim code through 1 kOhm
+Vb0 level0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+Vb1 level1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vb2 level2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vb3 level3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+Vb4 level4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+Rb0 level0 b0 1k
+Rb1 level1 b1 1k
+Rb2 level2 b2 1k
+Rb3 level3 b3 1k
+Rb4 level4 b4 1k

@@ -1,0 +1,53 @@
+* Self-biased constant-gm bias
+
+.subckt bias vdda vssa nbias pbias vref ith
+
+* nbias unit diode, w=1 l=4 at Iu
+XMn1 nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* eight units against one, source degenerated
+XMn2a pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2b pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2c pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2d pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2e pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2f pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2g pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn2h pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* loop resistor, 338 kOhm at tt
+* Four bars of 84 um set Iu to 250 nA at tt. The weak-inversion estimate
+* n UT ln 8 / R with the kit's n = 1.5 gives 240 nA.
+XR1 degen r1 vssa sky130_fd_pr__res_high_po w=0.35 l=84
+XR2 r1 r2 vssa sky130_fd_pr__res_high_po w=0.35 l=84
+XR3 r2 r3 vssa sky130_fd_pr__res_high_po w=0.35 l=84
+XR4 r3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=84
+
+* pbias unit diode and its copy into nbias
+XMp1 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp2 nbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start-up sense inverter
+* The weak pull-up (two l=20 bars in series) trips well below the running
+* nbias, so the kick device is off with a few mV on its gate once the loop runs.
+XMsu1 kick nbias su vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsu2 su nbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsd kick nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up kick, pulls pbias low while nbias is off
+XMkick pbias kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vref branch
+* The diode runs at about seven times the inversion level of the unit,
+* which puts vref some 170 mV above the unit's Vgs at tt.
+XMp3 vref pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref vref vref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* threshold sink, one string of three units
+* A string of three units in series copies 0.31 Iu (78 nA at tt). The sink
+* follows absolute temperature, which cancels the opposite drift of the
+* transient threshold at a flat sink (about -5 % at 80 C and +11 % at -40 C).
+XMth1a ith nbias th1b vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMth1b th1b nbias th1c vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMth1c th1c nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
