@@ -23,6 +23,11 @@ XR2 r1 r2 vssa sky130_fd_pr__res_high_po w=0.35 l=84
 XR3 r2 r3 vssa sky130_fd_pr__res_high_po w=0.35 l=84
 XR4 r3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=84
 
+* nbias decoupling, 0.5 pF of MIM over the bias devices
+* The CSA's output leaving the rail after power-up kicked nbias by 2.4 mV
+* (5 % of the unit current) through the lines' gate load.
+XCnbias nbias vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * pbias unit diode and its copy into nbias
 XMp1 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp2 nbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,8 +35,10 @@ XMp2 nbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * start-up sense inverter
 * The weak pull-up (two l=20 bars in series) trips well below the running
 * nbias, so the kick device is off with a few mV on its gate once the loop runs.
-XMsu1 kick nbias su vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsu2 su nbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The bars are 0.5 um wide because the kit's PMOS at w=0.42 l=20 fails its
+* model parameter check at ss.
+XMsu1 kick nbias su vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsu2 su nbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsd kick nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up kick, pulls pbias low while nbias is off
