@@ -22,8 +22,10 @@ exists and runs in CI; "pending" means that it stands in ``signoff/pending``.
        rests about 40 mV above ``vref``, above the comparator's 20 to 30 mV threshold, and ``hit``
        sticks high.
      - serious
-     - The pair is ratioed 3 : 1 like the mirror (three unit devices against one), and stage 1
-       compares against its own copy of the baseline (DR-4).
+     - The pair is ratioed like its slow mirror. Three units sit on ``vout`` against one return
+       unit and one slow unit on ``vref``, with a 1 : 4 slow mirror, so that every unit carries
+       Ik/5 at rest and ``vout`` rests at ``vref``. Stage 1 compares against its own copy of the
+       baseline (DR-4).
      - ``leakage`` prints ``rest_offset_mv``; the project row ``rest_offset`` holds it at every
        corner. ``hit`` gives no count unless the comparator fires exactly once.
      - done
@@ -39,9 +41,11 @@ exists and runs in CI; "pending" means that it stands in ``signoff/pending``.
      - The return current of a 0.3 pF slow node drifts 15 to 30 % within one ToT, and a tanh return
        law is 9 to 26 % off, so the model misses the transistors' ToT.
      - serious
-     - The slow mirror is long, in strong inversion, with at least 0.6 pF (5 us or more). The model
-       uses the pair's own law and a slow state.
-     - CSA block transient of the drift; the ``model_agreement`` row comes with the model.
+     - The return source is three w=0.5 l=20 devices in series on a 1.2 pF MIM filter, and its
+       current drifts 1 % over 400 ns at 20000 e. The model is to use the pair's own law and a slow
+       state.
+     - The drift was taken from a CSA block transient; the ``model_agreement`` row comes with the
+       model.
      - pending
    * - DR-4
      - With 10 nA of leakage at 80 C the 18 mV baseline shift eats the threshold when stage 1
@@ -108,7 +112,10 @@ exists and runs in CI; "pending" means that it stands in ``signoff/pending``.
        channel tuned to 1500 e reaches about 1770 e at 80 C, and a 1700 e hit never fires. The
        time-walk bench hid this by retuning at each corner.
      - serious
-     - I_th is taken from a mirror of ``iref`` inside ``tdac``, as flat as the trim steps.
+     - Measured first: with a flat sink from ``iref`` the transient threshold falls with
+       temperature (1369 e at -40 C, 1232 e at 27 C, 1174 e at 80 C), because the CSA's return and
+       the comparator's speed change. The bias block's ``ith``, which follows absolute temperature,
+       therefore carries about 40 % of the sink at code 16 and cancels most of that drift.
        ``timewalk`` chooses the code at 27 C and 1.8 V on each process and keeps it.
      - ``timewalk`` at every corner; the project rows ``tuned_mean_cold`` and ``tuned_mean_hot``
        hold the mean tuned threshold at -40 C and 80 C.

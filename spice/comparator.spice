@@ -12,9 +12,12 @@ XMtail4 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 XMinput load vout tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbaseline sum vbl tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* stage 1 mirror, small gates for a fast pole
-XMload load load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcopy sum load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage 1 mirror
+* Its gm/I sets how much of its Vt mismatch reaches the threshold. At w=1 l=2
+* it runs at two thirds of the gm/I of w=2 l=1. Longer devices match better
+* but slow the pole, which lifts the threshold and the time-walk.
+XMload load load vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcopy sum load vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * baseline filter tail, 16 narrow devices in series for about 4 nA
 XMfilter_tail1 filter_tail nbias filter_stack1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,8 +44,10 @@ XMfilter_input1 filter_load vout filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=
 XMfilter_input2 vdda vout filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfilter_output1 vbl vbl filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfilter_output2 vdda vbl filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfilter_load filter_load filter_load vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMfilter_copy vbl filter_load vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* baseline filter mirror, 32 um2 each for a low offset
+XMfilter_load filter_load filter_load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfilter_copy vbl filter_load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * baseline capacitor, 1 pF
 XCbaseline vbl vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=23
@@ -54,9 +59,10 @@ XCbaseline vbl vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=23
 XMlocal_sink local_pbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlocal_diode local_pbias local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stage 2 amplifier and load, 250 nA
-XMamplifier drive sum vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 2 amplifier and load, 500 nA
+XMamplifier drive sum vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdrive1 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdrive2 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 2 feedback
 * The follower sources the sink current at rest. The diode to drive takes the
@@ -67,12 +73,13 @@ XMdrive1 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=
 XMfollower vdda drive sum vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMclamp sum sum drive vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* level shifter, two units of pull-up
+* level shifter, three units of pull-up
 * A CMOS inverter on drive would leak, because drive rests only 0.2 V to 0.9 V
 * below vdda and the PMOS turns on there at ff_hot.
 XMlevel_n level drive vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlevel_p1 level local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlevel_p2 level local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlevel_p3 level local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The keeper is long so that XMlevel_n always overrides it. A short keeper
 * gave a second rest state with hit high and 28 uA drawn at ff_hot.
 XMlevel_keep level level_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
