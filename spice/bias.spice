@@ -50,11 +50,14 @@ XMkick pbias kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 XMp3 vref pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref vref vref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* threshold sink, one string of three units
+* threshold sink, two strings of three units
 * A string of three units in series copies 0.31 Iu (78 nA at tt). The sink
 * follows absolute temperature, which cancels the opposite drift of the
 * transient threshold at a flat sink (about -5 % at 80 C and +11 % at -40 C).
 XMth1a ith nbias th1b vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMth1b th1b nbias th1c vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMth1c th1c nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMth2a ith nbias th2b vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMth2b th2b nbias th2c vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMth2c th2c nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -2,7 +2,7 @@
 
 .subckt tdac out iref b0 b1 b2 b3 b4 vssa
 
-* reference diode, 14 units, so I_lsb = iref / 14
+* reference diode, 7 units, so I_lsb = iref / 7
 * Each unit has 25 um2 of gate, for 2.5 % current mismatch in weak inversion at -40 C.
 XMreference1 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMreference2 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -11,13 +11,6 @@ XMreference4 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=
 XMreference5 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMreference6 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMreference7 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMreference8 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMreference9 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMreference10 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMreference11 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMreference12 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMreference13 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMreference14 iref iref vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 
 * weight 1
