@@ -23,10 +23,10 @@ XR2 r1 r2 vssa sky130_fd_pr__res_high_po w=0.35 l=84
 XR3 r2 r3 vssa sky130_fd_pr__res_high_po w=0.35 l=84
 XR4 r3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=84
 
-* nbias decoupling, 0.5 pF of MIM over the bias devices
+* nbias decoupling, 1 pF of MIM over the bias devices
 * The CSA's output leaving the rail after power-up kicked nbias by 2.4 mV
 * (5 % of the unit current) through the lines' gate load.
-XCnbias nbias vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCnbias nbias vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=23
 
 * pbias unit diode and its copy into nbias
 XMp1 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -10,4 +10,4 @@ After power-up the CSA output sits at the rail until its slow Krummenacher filte
 
 ## Fix
 
-`nbias` carries 0.5 pF of MIM decoupling in the bias block. The fast ramp now settles in 1.8 us and the slow ramp in 18.6 us at ss_cold, inside the limit but with little margin. The CSA's long stay at the rail after power-up remains, and the comparator's baseline copy takes over 100 us to catch up from 0 V, so the channel needs some 200 us after power-up before its first hit.
+`nbias` carries MIM decoupling in the bias block. With 0.5 pF the slow ramp at ss_cold still settled only after 18.9 us, so the capacitor is 1 pF (22 um by 23 um, over the bias devices). Every ramp now settles within 2.5 us at all four corners. The CSA's long stay at the rail after power-up remains, and the comparator's baseline copy takes over 100 us to catch up from 0 V, so the channel needs some 200 us after power-up before its first hit.
