@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any circuit was drawn. Each reviewer had only the
-specification and the plan, worked concrete cases through it by hand, and reported the faults that
-could be shown with a failing case. A second reading of the plan added the cases C-1 and C-2. The table
+The plan of the channel was reviewed before any circuit was drawn, against the specification and the plan
+alone, by working concrete cases through it by hand. Only faults that could be shown with a failing case
+were kept. A second reading of the plan added the cases C-1 and C-2. The table
 keeps each finding, its fix, and the bench or test that covers it. Status "done" means that the cover
 exists and runs in CI; "pending" means that it stands in ``signoff/pending``.
 

@@ -95,7 +95,7 @@ XMinverter2_n hit level_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1
 XMinverter2_p hit level_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * edge kick
-* A small gate capacitor from level back to sum gives a brief push in the
+* A small gate capacitor from level back to sum gives a short push in the
 * direction of each transition, so hit cannot chatter at a slow crossing. A DC
 * hysteresis current was left out because it would have to stay below the sink
 * at code 0, a few tens of nA.
