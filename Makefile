@@ -6,7 +6,7 @@ COSIM := build/cosim/tot_counter_cosim.so
 RTL := rtl/tot_counter_cosim.sv rtl/tot_counter.sv
 NGSPICE_SCRIPTS := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../share/ngspice/scripts/src
 
-.PHONY: all hit test pytest signoff clean
+.PHONY: all hit test pytest signoff plots clean
 
 all: $(COSIM) $(VENV)/done
 
@@ -29,6 +29,12 @@ $(COSIM): $(RTL)
 # Main job: a 6000 e hit at typical
 hit: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/punzel.toml hit --corner tt
+
+# Datasheet plots, from their own runs on the schematics
+plots: all
+	$(VENV)/bin/pip install --quiet matplotlib
+	signoff sim signoff/punzel.toml hit dac --corner tt,ss_cold --samples 0 --out build/plots
+	$(VENV)/bin/python doc/plots.py build/plots/spec
 
 # Tests
 pytest: all

@@ -38,9 +38,9 @@ Ato_volts [valid_bit tot3_bit tot2_bit tot1_bit tot0_bit] [valid tot3 tot2 tot1 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save hit valid tot0 tot1 tot2 tot3 vdda
+save hit valid tot0 tot1 tot2 tot3 vdda xchannel.vout
 tran 0.1n 900n
-wrdata hit.txt hit valid vdda tot0 tot1 tot2 tot3
+wrdata hit.txt hit valid vdda tot0 tot1 tot2 tot3 xchannel.vout
 print injection
 .endc
 .end

@@ -47,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vcopy_fast) i(vcopy_slow)
-tran 10n 160u uic
+tran 10n 130u uic
 let fast = i(vcopy_fast)
 let slow = i(vcopy_slow)
 wrdata startup.txt fast slow

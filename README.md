@@ -99,6 +99,15 @@ figure is from the model. The worst corner is given where a row runs at several.
 | Threshold with 10 nA at 80 C (project row) | 1300 to 1650 e | 1503 e | tt |
 | Mean tuned threshold at -40 C and 80 C (project rows) | 1400 to 1600 e | 1534 e, 1500 e | tt |
 
+The plots below come from `make plots`, which runs `signoff sim signoff/punzel.toml hit dac --corner
+tt,ss_cold` on the schematics and draws them with `doc/plots.py`, the generator of both files. The CSA output
+returns along the Krummenacher pair's small-signal decay for most of a 6000 e pulse, so `hit` falls about
+165 ns after it rose, and `valid` follows three clock periods later.
+
+![CSA output, hit and valid for a 6000 e hit at tt](doc/hit.png)
+
+![Trim DAC sink above code 0 at tt and ss_cold](doc/dac.png)
+
 The ENC stretch row (at most 120 e) is missed at every corner. The rows of the model, the counter's own bench
 and flow, and the layout have no bench yet and stand in `signoff/pending`, with every other part of the
 specification that is not built.
