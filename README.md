@@ -102,7 +102,7 @@ figure is from the model. The worst corner is given where a row runs at several.
 The plots below come from `make plots`, which runs `signoff sim signoff/punzel.toml hit dac --corner
 tt,ss_cold` on the schematics and draws them with `doc/plots.py`, the generator of both files. The CSA output
 returns along the Krummenacher pair's small-signal decay for most of a 6000 e pulse, so `hit` falls about
-165 ns after it rose, and `valid` follows three clock periods later.
+165 ns after it rose, and `valid` follows about three clock periods later.
 
 ![CSA output, hit and valid for a 6000 e hit at tt](doc/hit.png)
 
