@@ -114,7 +114,7 @@ specification that is not built.
 
 The idle current at ff_hot, which no row judges, is 11.8 uA.
 
-A whole `make test` from `make clean` took 165 s on 8 cores, of which the sign-off's spec check took 143 s.
+A whole `.ci/run` in a clean clone took 159 s on 8 cores, of which the sign-off's spec check took 138 s.
 The trim bench is the longest part: 30 mismatch samples of 28 transients each, about 30 s of one core a
 sample.
 
