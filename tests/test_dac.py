@@ -1,3 +1,5 @@
+"""DAC linearity tests"""
+
 import numpy as np
 import pytest
 

@@ -1,3 +1,5 @@
+"""Firing time tests"""
+
 import numpy as np
 import pytest
 

@@ -1,3 +1,5 @@
+"""ENC tests"""
+
 import numpy as np
 import pytest
 

@@ -1,3 +1,5 @@
+"""ToT count tests"""
+
 import numpy as np
 import pytest
 

@@ -1,3 +1,5 @@
+"""Phase margin tests"""
+
 import numpy as np
 import pytest
 

@@ -1,3 +1,5 @@
+"""Record reading tests"""
+
 import numpy as np
 import pytest
 

@@ -1,3 +1,5 @@
+"""Threshold bisection tests"""
+
 import pytest
 
 from measure.search import BracketError, bisect

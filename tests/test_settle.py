@@ -1,3 +1,5 @@
+"""Start-up settling tests"""
+
 import numpy as np
 import pytest
 

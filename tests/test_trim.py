@@ -1,3 +1,5 @@
+"""Trim code tests"""
+
 import pytest
 
 from measure import MeasurementError
