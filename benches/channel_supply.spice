@@ -1,6 +1,6 @@
 * Channel supply, trim range current and code
 
-.param code=16
+.param code=16 range=0
 
 * supply, and the trim range current from the periphery's own supply
 Vdd vdda 0 {vdd}
@@ -19,3 +19,9 @@ Rb1 level1 b1 1k
 Rb2 level2 b2 1k
 Rb3 level3 b3 1k
 Rb4 level4 b4 1k
+
+* per-chip range setting through 1 kOhm
+Vrange0 range_level0 0 {vdd * (floor(range / 1) - 2 * floor(range / 2))}
+Vrange1 range_level1 0 {vdd * (floor(range / 2) - 2 * floor(range / 4))}
+Rrange0 range_level0 range0 1k
+Rrange1 range_level1 range1 1k

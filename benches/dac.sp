@@ -24,7 +24,11 @@ Rb2 level2 b2 1k
 Rb3 level3 b3 1k
 Rb4 level4 b4 1k
 
-Xdac out iref b0 b1 b2 b3 b4 0 tdac
+* range setting at its nominal value
+Vrange0 range0 0 0
+Vrange1 range1 0 0
+
+Xdac out iref b0 b1 b2 b3 b4 range0 range1 0 tdac
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@
 
 * sensor and channel
 Xsensor in sensor charge={charge} start={start}
-Xchannel in hit iref b0 b1 b2 b3 b4 vdda 0 channel
+Xchannel in hit iref b0 b1 b2 b3 b4 range0 range1 vdda 0 channel
 
 * 40 MHz clock and reset through 1 kOhm with 1 ns edges
 Vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 11.5n 25n)

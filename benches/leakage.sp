@@ -10,12 +10,12 @@
 
 * two channels on one supply, without and with leakage
 Xsensor in sensor leakage=0
-Xchannel in hit iref b0 b1 b2 b3 b4 vdda 0 channel
+Xchannel in hit iref b0 b1 b2 b3 b4 range0 range1 vdda 0 channel
 Chit hit 0 5f
 Iref_leaky periphery iref_leaky 100n
 Rref_leaky iref_leaky 0 10G
 Xsensor_leaky in_leaky sensor leakage=10n
-Xchannel_leaky in_leaky hit_leaky iref_leaky b0 b1 b2 b3 b4 vdda 0 channel
+Xchannel_leaky in_leaky hit_leaky iref_leaky b0 b1 b2 b3 b4 range0 range1 vdda 0 channel
 Chit_leaky hit_leaky 0 5f
 
 .control

@@ -9,7 +9,7 @@
 .include benches/channel_supply.spice
 
 Xsensor in sensor
-Xchannel in hit iref b0 b1 b2 b3 b4 vdda 0 channel
+Xchannel in hit iref b0 b1 b2 b3 b4 range0 range1 vdda 0 channel
 Chit hit 0 5f
 Itest in 0 dc 0 ac 1
 

@@ -13,7 +13,7 @@
 .csparam test_charge={charge}
 
 Xsensor in sensor charge={charge} start={start}
-Xchannel in hit iref b0 b1 b2 b3 b4 vdda 0 channel
+Xchannel in hit iref b0 b1 b2 b3 b4 range0 range1 vdda 0 channel
 Chit hit 0 5f
 Itest in 0 dc 0 ac 1
 

@@ -25,14 +25,14 @@ Vdd_fast vdda_fast 0 pwl(0 0 1u {vdd})
 Iref_fast periphery iref_fast 100n
 Rref_fast iref_fast 0 10G
 Xsensor_fast in_fast sensor
-Xchannel_fast in_fast hit_fast iref_fast b_low b_low b_low b_low b4 vdda_fast 0 channel
+Xchannel_fast in_fast hit_fast iref_fast b_low b_low b_low b_low b4 b_low b_low vdda_fast 0 channel
 
 * channel on a 100 us ramp
 Vdd_slow vdda_slow 0 pwl(0 0 100u {vdd})
 Iref_slow periphery iref_slow 100n
 Rref_slow iref_slow 0 10G
 Xsensor_slow in_slow sensor
-Xchannel_slow in_slow hit_slow iref_slow b_low b_low b_low b_low b4 vdda_slow 0 channel
+Xchannel_slow in_slow hit_slow iref_slow b_low b_low b_low b_low b4 b_low b_low vdda_slow 0 channel
 
 * unit copies of each bias line, drains held at half supply
 * They hang on the channel's own nbias net, the gate line that every block mirrors.

@@ -1,11 +1,11 @@
 * Punzel analog channel
 
-.subckt channel in hit iref b0 b1 b2 b3 b4 vdda vssa
+.subckt channel in hit iref b0 b1 b2 b3 b4 range0 range1 vdda vssa
 
 Xbias vdda vssa nbias pbias vref sum bias
 Xcsa in vout vref nbias pbias vdda vssa csa
 Xcomparator vout sum hit nbias pbias vdda vssa comparator
-Xtdac sum iref b0 b1 b2 b3 b4 vssa tdac
+Xtdac sum iref b0 b1 b2 b3 b4 range0 range1 vssa tdac
 
 * estimated wire loads
 * The bias lines run the length of the channel, about 40 um of metal 1.

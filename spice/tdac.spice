@@ -1,6 +1,6 @@
 * Threshold trim DAC
 
-.subckt tdac out iref b0 b1 b2 b3 b4 vssa
+.subckt tdac out iref b0 b1 b2 b3 b4 range0 range1 vssa
 
 * reference diode, 7 units, so I_lsb = iref / 7
 * Each unit has 25 um2 of gate, for 2.5 % current mismatch in weak inversion at -40 C.

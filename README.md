@@ -44,8 +44,8 @@ failing item stands in `signoff/pending` with its reason.
 | `bias` | `vdda vssa nbias pbias vref ith` | `spice/bias.spice` |
 | `csa` | `in vout vref nbias pbias vdda vssa` | `spice/csa.spice` |
 | `comparator` | `vout sum hit nbias pbias vdda vssa` | `spice/comparator.spice` |
-| `tdac` | `out iref b0 b1 b2 b3 b4 vssa` | `spice/tdac.spice` |
-| `channel` | `in hit iref b0 b1 b2 b3 b4 vdda vssa` | `spice/channel.spice` |
+| `tdac` | `out iref b0 b1 b2 b3 b4 range0 range1 vssa` | `spice/tdac.spice` |
+| `channel` | `in hit iref b0 b1 b2 b3 b4 range0 range1 vdda vssa` | `spice/channel.spice` |
 | `tot_counter` | `clk rst_n hit tot[3:0] valid` | `rtl/tot_counter.sv` |
 
 `iref` is the trim range current, 100 nA from the matrix periphery. The DAC bits are static configuration.
