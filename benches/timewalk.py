@@ -4,15 +4,9 @@ import os
 
 from measure import MeasurementError
 from measure.records import figure, run
-from measure.search import bisect
 from measure.trial import Channel
-from measure.trim import TARGET, code_for
+from measure.trim import ClippedCode, tune
 
-RESOLUTION = 10.0
-MIDDLE = 16
-BRACKET = (500.0, 4000.0)
-# nominal trim step in electrons, from the threshold bench at typical (span over 31)
-LSB = 54.0
 SMALL, LARGE = 1700.0, 20000.0
 
 
@@ -21,8 +15,12 @@ def main():
     channel = Channel(vdd, temp)
     try:
         # Choose the code at 27 C and 1.8 V on this process, as a chip is tuned once
-        middle = bisect(channel.fires(MIDDLE, vdd=1.8, temp=27.0), *BRACKET, RESOLUTION)
-        code = code_for(TARGET, middle, LSB, MIDDLE)
+        try:
+            code, tuned = tune(lambda code, guess: channel.threshold(code, guess, vdd=1.8, temp=27.0))
+        except ClippedCode as clipped:
+            print(figure("clipped_code", clipped.code))
+            raise
+        print(f"code {code} tuned to {tuned:.0f} e", flush=True)
 
         # Fire at this corner's supply and temperature
         small = channel.fire(SMALL, code)
@@ -34,9 +32,11 @@ def main():
             raise MeasurementError(f"the channel did not fire at {charge:g} e with code {code}")
 
     print(figure("tuned_code", code))
+    print(figure("tuned_threshold_e", tuned))
     print(figure("delay_small_ns", small * 1e9))
     print(figure("delay_large_ns", large * 1e9))
     print(figure("walk_ns", (small - large) * 1e9))
+    print(figure("trials", channel.trials))
 
 
 if __name__ == "__main__":

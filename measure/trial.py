@@ -5,11 +5,16 @@ from pathlib import Path
 from . import MeasurementError
 from .edges import firing_time
 from .records import read_table
+from .search import BracketError, bisect
 from .session import Session, signoff_paths
 
 ROOT = Path(__file__).resolve().parent.parent
 START = 300e-9
 LENGTH = 500e-9
+RESOLUTION = 10.0
+# a search starts this close to its guess, and falls back to the whole range
+NARROW = 250.0
+WIDE = (200.0, 3500.0)
 
 
 def deck_text(header, netlist):
@@ -52,6 +57,16 @@ class Channel:
     def fires(self, code, **conditions):
         """A function of charge alone, for the bisection."""
         return lambda charge: self.fire(charge, code, **conditions) is not None
+
+    def threshold(self, code, guess=None, **conditions):
+        """Threshold in electrons at one code, by bisection near guess where there is one."""
+        fires = self.fires(code, **conditions)
+        if guess is not None:
+            try:
+                return bisect(fires, guess - NARROW, guess + NARROW, RESOLUTION)
+            except BracketError as error:
+                print(f"{error}; searching the whole range", flush=True)
+        return bisect(fires, *WIDE, RESOLUTION)
 
     def close(self):
         self.session.close()
