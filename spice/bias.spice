@@ -1,6 +1,6 @@
 * Self-biased constant-gm bias
 
-.subckt bias vdda vssa nbias pbias vref ith
+.subckt bias vdda vssa nbias pbias vref ith startup
 
 * nbias unit diode, w=1 l=4 at Iu
 XMn1 nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,12 +37,12 @@ XMp2 nbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * nbias, so the kick device is off with a few mV on its gate once the loop runs.
 * The bars are 0.5 um wide because the kit's PMOS at w=0.42 l=20 fails its
 * model parameter check at ss.
-XMsu1 kick nbias su vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsu1 startup nbias su vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsu2 su nbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMsd kick nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsd startup nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up kick, pulls pbias low while nbias is off
-XMkick pbias kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMkick pbias startup vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vref branch
 * The diode runs at about seven times the inversion level of the unit,

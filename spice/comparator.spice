@@ -1,6 +1,6 @@
 * Two-stage current comparator
 
-.subckt comparator vout sum hit nbias pbias vdda vssa
+.subckt comparator vout sum hit nbias pbias vdda vssa vref startup
 
 * stage 1 tail, eight unit copies for 2.0 uA
 XMtail1 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,38 +23,120 @@ XMbaseline sum vbl tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 XMload load load vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcopy sum load vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* baseline filter tail, 16 narrow devices in series for about 4 nA
-XMfilter_tail1 filter_tail nbias filter_stack1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail2 filter_stack1 nbias filter_stack2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail3 filter_stack2 nbias filter_stack3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail4 filter_stack3 nbias filter_stack4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail5 filter_stack4 nbias filter_stack5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail6 filter_stack5 nbias filter_stack6 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail7 filter_stack6 nbias filter_stack7 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail8 filter_stack7 nbias filter_stack8 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail9 filter_stack8 nbias filter_stack9 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail10 filter_stack9 nbias filter_stack10 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail11 filter_stack10 nbias filter_stack11 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail12 filter_stack11 nbias filter_stack12 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail13 filter_stack12 nbias filter_stack13 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail14 filter_stack13 nbias filter_stack14 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail15 filter_stack14 nbias filter_stack15 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMfilter_tail16 filter_stack15 nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* baseline filter reference, four long PMOS in series on the local line, 7.5 nA
+XMfilter_reference1 filter_bias local_pbias filter_stack1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMfilter_reference2 filter_stack1 local_pbias filter_stack2 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMfilter_reference3 filter_stack2 local_pbias filter_stack3 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMfilter_reference4 filter_stack3 local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* baseline filter diode, twenty units, so that each copy carries 0.375 nA
+XMfilter_diode1 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode2 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode3 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode4 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode5 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode6 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode7 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode8 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode9 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode10 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode11 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode12 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode13 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode14 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode15 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode16 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode17 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode18 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode19 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_diode20 filter_bias filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* baseline filter tail, ten units
+XMfilter_tail1 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_tail2 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_tail3 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_tail4 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_tail5 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_tail6 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_tail7 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_tail8 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_tail9 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfilter_tail10 filter_tail filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* baseline filter input, slew-limited copy of vout
+* The limiter passes vout down at once but lets filter_in rise by only about
+* 12 mV/us, its replica current over the pair's gate capacitance, so that a hit
+* barely reaches the filter and vbl does not pile up. Around the rest point it
+* is a 2 us low-pass with no offset.
+XMlimit_sink1 limit_mirror filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlimit_sink2 limit_mirror filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlimit_sink3 limit_mirror filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlimit_diode limit_mirror limit_mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMlimit_copy limit_gate limit_mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMlimit_replica limit_gate limit_gate vref vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlimit vout limit_gate filter_in vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* baseline filter input from vref while the power-up flag is up
+* The filter then runs at its rest point while vout sits at the rail, and its
+* slow mirror has settled when vbl is let go.
+XMinput_hold_n filter_in precharge vref vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinput_hold_p filter_in precharge_n vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * baseline filter pair, each side split in two
 * Only one half of each side reaches the output, which halves gm and so
 * doubles the time constant for the same tail current.
-XMfilter_input1 filter_load vout filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfilter_input2 vdda vout filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfilter_input1 filter_load filter_in filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfilter_input2 vdda filter_in filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfilter_output1 vbl vbl filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfilter_output2 vdda vbl filter_tail vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * baseline filter mirror, 32 um2 each for a low offset
 XMfilter_load filter_load filter_load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfilter_copy vbl filter_load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfilter_copy filter_out filter_load vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfilter_connect vbl precharge filter_out vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The mirror gate holds 0.5 pF on 1 nA, so from the supply ramp it would take
+* some 300 us to come down. The start-up pulls it low, and the diode then
+* settles it from below within a few tens of microseconds, while the flag keeps
+* the copy off vbl.
+XMfilter_start filter_load startup vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * baseline capacitor, 1 pF
 XCbaseline vbl vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=23
+
+* power-up flag, set by the bias start-up
+* It holds vbl at vref until vout has come down from the rail after power-up,
+* which hit shows by falling. At rest the clear path holds the flag down, so
+* that the operating point has one solution and a hit does nothing.
+XMflag_p flag flag_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMflag_n flag flag_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMflag_p_n flag_n flag vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMflag_n_n flag_n flag vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMflag_set flag_n startup vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMflag_clear flag level_n flag_clear vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMflag_armed flag_clear armed vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* flag buffers for the switches
+* The switches see vout's full swing when the CSA leaves the rail, and wired to
+* the latch itself their overlap capacitance flipped it at ss_cold.
+XMhold_p precharge flag_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold_n precharge flag_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold_p_n precharge_n flag vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhold_n_n precharge_n flag vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* arming timer, cleared by the start-up
+* One filter unit discharges armed_n in about 20 us. The flag can fall only
+* after that, when hit is low, so that hit's undefined state while the bias
+* starts can't release vbl early. At rest armed is high.
+XMstart_p startup_n startup vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMstart_n startup_n startup vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMarm_clear armed_n startup_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMarm_leak armed_n filter_bias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMarm_p armed armed_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMarm_n armed armed_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* precharge switch from vref to vbl
+XMprecharge_n vbl precharge vref vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMprecharge_p vbl precharge_n vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * local PMOS bias line, one unit
 * Stage 2 and the level shifter swing their drains rail to rail, and in the
@@ -96,9 +178,18 @@ XMinverter2_p hit level_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 a
 
 * edge kick
 * A small gate capacitor from level back to sum gives a short push in the
-* direction of each transition, so hit cannot chatter at a slow crossing. A DC
-* hysteresis current was left out because it would have to stay below the sink
-* at code 0, a few tens of nA.
+* direction of each transition, so that the edges are clean.
 XMkick sum level sum vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hysteresis, two long PMOS in series on the local line, 15 nA
+* While hit is high the current is steered into sum, so that stage 1 must fall
+* 15 nA below the sink before hit falls, and a slow crossing gives one pulse.
+* It stays a tenth of the smallest sink (the threshold current at code 0), so
+* that hit always falls, and at rest it flows into drive, which moves neither
+* sum nor the threshold.
+XMhysteresis1 hysteresis_stack local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMhysteresis2 hysteresis local_pbias hysteresis_stack vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMhysteresis_on sum level hysteresis vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhysteresis_off drive level hysteresis vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends
