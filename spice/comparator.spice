@@ -14,14 +14,14 @@ XMtail8 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 
 * stage 1 pair, wide for weak inversion and low Vgs at ss_cold
 XMinput load vout tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbaseline sum vbl tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbaseline decision vbl tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * stage 1 mirror
 * Its gm/I sets how much of its Vt mismatch reaches the threshold. At w=1 l=2
 * it runs at two thirds of the gm/I of w=2 l=1. Longer devices match better
 * but slow the pole, which lifts the threshold and the time-walk.
 XMload load load vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcopy sum load vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcopy decision load vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * baseline filter reference, four long PMOS in series on the local line, 7.5 nA
 XMfilter_reference1 filter_bias local_pbias filter_stack1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -75,6 +75,10 @@ XMlimit_diode limit_mirror limit_mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 
 XMlimit_copy limit_gate limit_mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMlimit_replica limit_gate limit_gate vref vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlimit vout limit_gate filter_in vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The limiter is off while the power-up flag holds filter_in at vref. Left on,
+* it pulled vref down with a low vout, and the operating point at ss_cold found
+* the channel resting there with vref at 0.18 V.
+XMlimit_off limit_gate precharge vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * baseline filter input from vref while the power-up flag is up
 * The filter then runs at its rest point while vout sits at the rail, and its
@@ -138,6 +142,13 @@ XMarm_n armed armed_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 a
 XMprecharge_n vbl precharge vref vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMprecharge_p vbl precharge_n vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* sink cascode, gate on vref
+* The threshold sink (the bias block's ith and the trim DAC) hangs on sum with
+* some 50 to 90 fF of DAC wiring and units. The cascode keeps that off the
+* decision node, which stage 2 must hold with a follower of a few uS. The sink
+* then sits near 0.3 V, where the DAC's plain mirrors are still saturated.
+XMcascode decision vref sum vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * local PMOS bias line, one unit
 * Stage 2 and the level shifter swing their drains rail to rail, and in the
 * shared pbias line that kick moved vref by 20 mV and fired the channel again.
@@ -146,9 +157,12 @@ XMlocal_sink local_pbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29
 XMlocal_diode local_pbias local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 2 amplifier and load, 500 nA
-XMamplifier drive sum vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMamplifier drive decision vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdrive1 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdrive2 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stage 2 compensation
+XCdrive drive vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * stage 2 feedback
 * The follower sources the sink current at rest. The diode to drive takes the
@@ -156,8 +170,8 @@ XMdrive2 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=
 * which has no headroom with this high-threshold PMOS.
 * Follower and amplifier are sized so that drive rests below the pull-up's
 * saturation limit at ss_cold (1.43 V at 1.62 V).
-XMfollower vdda drive sum vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMclamp sum sum drive vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfollower vdda drive decision vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMclamp decision decision drive vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level shifter, three units of pull-up
 * A CMOS inverter on drive would leak, because drive rests only 0.2 V to 0.9 V
@@ -179,7 +193,7 @@ XMinverter2_p hit level_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 a
 * edge kick
 * A small gate capacitor from level back to sum gives a short push in the
 * direction of each transition, so that the edges are clean.
-XMkick sum level sum vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMkick decision level decision vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hysteresis, two long PMOS in series on the local line, 15 nA
 * While hit is high the current is steered into sum, so that stage 1 must fall
@@ -189,7 +203,7 @@ XMkick sum level sum vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * sum nor the threshold.
 XMhysteresis1 hysteresis_stack local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMhysteresis2 hysteresis local_pbias hysteresis_stack vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMhysteresis_on sum level hysteresis vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhysteresis_on decision level hysteresis vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhysteresis_off drive level hysteresis vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends
