@@ -11,7 +11,9 @@ Xtdac sum iref b0 b1 b2 b3 b4 range0 range1 vssa tdac
 * The bias lines run the length of the channel, about 40 um of metal 1.
 Cwire_nbias nbias vssa 4f
 Cwire_pbias pbias vssa 4f
-Cwire_vref vref vssa 2f
+* vref and the start-up line also run to the comparator.
+Cwire_vref vref vssa 4f
+Cwire_startup startup vssa 2f
 * The DAC output crosses the DAC array to the comparator.
 Cwire_sum sum vssa 3f
 Cwire_vout vout vssa 2f
