@@ -146,7 +146,8 @@ XMprecharge_p vbl precharge_n vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=
 * The threshold sink (the bias block's ith and the trim DAC) hangs on sum with
 * some 50 to 90 fF of DAC wiring and units. The cascode keeps that off the
 * decision node, which stage 2 must hold with a follower of a few uS. The sink
-* then sits near 0.3 V, where the DAC's plain mirrors are still saturated.
+* then rests between 0.15 V and 0.3 V, where the DAC's plain mirrors are still
+* saturated.
 XMcascode decision vref sum vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * local PMOS bias line, one unit
@@ -161,7 +162,7 @@ XMamplifier drive decision vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 a
 XMdrive1 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdrive2 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stage 2 compensation
+* stage 2 compensation, 21 fF for 60 deg of margin at ff_hot
 XCdrive drive vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * stage 2 feedback
@@ -191,16 +192,16 @@ XMinverter2_n hit level_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1
 XMinverter2_p hit level_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * edge kick
-* A small gate capacitor from level back to sum gives a short push in the
-* direction of each transition, so that the edges are clean.
+* A small gate capacitor from level back to the decision node gives a short
+* push in the direction of each transition, so that the edges are clean.
 XMkick decision level decision vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hysteresis, two long PMOS in series on the local line, 15 nA
-* While hit is high the current is steered into sum, so that stage 1 must fall
-* 15 nA below the sink before hit falls, and a slow crossing gives one pulse.
-* It stays a tenth of the smallest sink (the threshold current at code 0), so
-* that hit always falls, and at rest it flows into drive, which moves neither
-* sum nor the threshold.
+* While hit is high the current is steered into the decision node, so that
+* stage 1 must fall 15 nA below the sink before hit falls, and a slow crossing
+* gives one pulse. It stays a tenth of the smallest sink (the threshold current
+* at code 0), so that hit always falls. At rest it flows into drive, which
+* moves neither the decision node nor the threshold.
 XMhysteresis1 hysteresis_stack local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMhysteresis2 hysteresis local_pbias hysteresis_stack vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMhysteresis_on decision level hysteresis vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
