@@ -1,7 +1,6 @@
 """Comparator loop margins by double injection"""
 
-import os
-import re
+import math
 import subprocess
 from pathlib import Path
 
@@ -101,7 +100,7 @@ def main():
             degrees, crossing, low = margin(folder, f"{loop}_code{code}")
             print(figure(figure_name, degrees))
             print(figure(f"{loop}_code{code}_unity_khz", crossing * 1e-3))
-            print(figure(f"{loop}_code{code}_gain_db", 20 * __import__("math").log10(low)))
+            print(figure(f"{loop}_code{code}_gain_db", 20 * math.log10(low)))
 
 
 if __name__ == "__main__":

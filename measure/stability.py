@@ -6,7 +6,7 @@ import numpy as np
 
 from . import MeasurementError
 from .loop import phase_margin
-from .records import figure, read_table
+from .records import read_table
 
 # The probe is a voltage source in series at the break, positive toward the loop's input side, and a current
 # source driving one ampere into that side. The first run drives the voltage, the second the current.
@@ -50,9 +50,3 @@ def margin(folder, name):
     degrees, crossing = phase_margin(frequency, gain)
     return degrees, crossing, float(abs(gain[0]))
 
-
-def report(folder, name, figure_name):
-    degrees, crossing, low = margin(folder, name)
-    print(figure(figure_name, degrees))
-    print(figure(f"{name}_unity_mhz", crossing * 1e-6))
-    print(figure(f"{name}_gain_db", 20 * np.log10(low)))
