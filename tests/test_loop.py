@@ -4,11 +4,9 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.loop import loop_gain, phase_margin
+from measure.loop import phase_margin
 
 FREQUENCY = np.logspace(3, 10, 561)
-CAPACITANCE = 9e-15
-CONDUCTANCE = 2e-7
 
 
 def expected_margin(unity, pole):
@@ -17,33 +15,22 @@ def expected_margin(unity, pole):
     return 90 - np.degrees(np.arctan(crossing / pole))
 
 
-def closed_loop(unity, pole, dc_gain=3000.0):
+def two_pole_loop(unity, pole, dc_gain=3000.0):
     s = 2j * np.pi * FREQUENCY
-    loop = unity / ((s + unity / dc_gain) * (1 + s / pole))
-    return loop / ((1 + loop) * (CONDUCTANCE + s * CAPACITANCE)), loop
+    return unity / ((s + unity / dc_gain) * (1 + s / pole))
 
 
 @pytest.mark.parametrize("ratio", [0.5, 1.0, 2.0])
 def test_margin_of_a_two_pole_loop(ratio):
     unity, pole = 2 * np.pi * 100e6, 2 * np.pi * 100e6 * ratio
-    response, _ = closed_loop(unity, pole)
-    gain, capacitance = loop_gain(FREQUENCY, response)
-    margin, crossing = phase_margin(FREQUENCY, gain)
-    assert capacitance == pytest.approx(CAPACITANCE, rel=0.01)
+    margin, crossing = phase_margin(FREQUENCY, two_pole_loop(unity, pole))
     assert margin == pytest.approx(expected_margin(unity, pole), abs=0.5)
 
 
-def test_recovered_loop_gain_matches_the_one_built_in():
-    response, loop = closed_loop(2 * np.pi * 100e6, 2 * np.pi * 200e6)
-    gain, _ = loop_gain(FREQUENCY, response)
-    band = (FREQUENCY > 1e7) & (FREQUENCY < 1e9)
-    assert np.allclose(gain[band], loop[band], rtol=0.02)
-
-
-def test_an_inverted_response_is_refused():
-    response, _ = closed_loop(2 * np.pi * 100e6, 2 * np.pi * 200e6)
-    with pytest.raises(MeasurementError, match="capacitance"):
-        loop_gain(FREQUENCY, -response)
+def test_a_margin_half_as_large_is_told_apart():
+    wide = phase_margin(FREQUENCY, two_pole_loop(2 * np.pi * 100e6, 2 * np.pi * 400e6))[0]
+    narrow = phase_margin(FREQUENCY, two_pole_loop(2 * np.pi * 100e6, 2 * np.pi * 50e6))[0]
+    assert wide > 70 and narrow < 45
 
 
 def test_the_last_crossing_counts_in_either_order():
@@ -58,7 +45,3 @@ def test_a_loop_that_never_falls_through_one_gives_no_figure():
     with pytest.raises(MeasurementError, match="never falls"):
         phase_margin(FREQUENCY, np.full(len(FREQUENCY), 2.0 + 0j))
 
-
-def test_too_few_points_in_the_fit_band():
-    with pytest.raises(MeasurementError, match="fewer than three"):
-        loop_gain(np.array([1e3, 1e4, 1e8]), np.ones(3, complex))

@@ -1,4 +1,4 @@
-"""Comparator loop margins by double injection"""
+"""Loop margins by double injection"""
 
 import math
 import subprocess
@@ -13,23 +13,28 @@ ROOT = Path(__file__).resolve().parent.parent
 SWEEP = "ac dec 40 1 10g"
 
 # Each loop is broken at the gate of the device that closes it: the driver side keeps every load of the net,
-# the input side is that gate alone. A device is picked by its drain, gate and source nets in the comparator.
+# the input side is that gate alone. A device is picked by its drain, gate and source nets in its block.
 BREAKS = {
-    "stage2": {"gate": "decision", "drain": "drive", "source": None, "input": "amplifier_gate", "driver": "xchannel.xcomparator.decision"},
-    "follower": {"gate": "vbl", "drain": None, "source": "filter_tail", "input": "follower_gate", "driver": "xchannel.xcomparator.vbl"},
+    "amplifier": {"block": "csa", "gate": "in", "drain": "fold", "source": None, "input": "input_gate", "driver": "in"},
+    "stage2": {"block": "comparator", "gate": "decision", "drain": "drive", "source": None, "input": "amplifier_gate",
+               "driver": "xchannel.xcomparator.decision"},
+    "follower": {"block": "comparator", "gate": "vbl", "drain": None, "source": "filter_tail", "input": "follower_gate",
+                 "driver": "xchannel.xcomparator.vbl"},
 }
-# operating points: the rest point at code 16 and, for stage 2, the largest sink on sum at code 31
-POINTS = {"stage2": (16, 31), "follower": (16,)}
+INSTANCES = {"csa": "xchannel.xcsa", "comparator": "xchannel.xcomparator"}
+# operating points: the rest point at code 16 and, for stage 2, the smallest and largest sink on sum
+POINTS = {"amplifier": (16,), "stage2": (0, 16, 31), "follower": (16,)}
+FIGURES = {"amplifier": "phase_margin_deg", "stage2": "stage2_margin_deg", "follower": "follower_margin_deg"}
 
 
 def broken(netlist, loop):
-    """The netlist with the comparator's loop device gates moved from their net onto the probe's input side."""
+    """The netlist with the loop device's gate moved from its net onto the probe's input side."""
     rule = BREAKS[loop]
     lines, inside, moved = [], False, 0
     for line in netlist.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
-            inside = words[1].lower() == "comparator"
+            inside = words[1].lower() == rule["block"]
         elif words and words[0].lower() == ".ends":
             inside = False
         elif inside and words and words[0][0].upper() in "XM" and len(words) > 4:
@@ -40,14 +45,14 @@ def broken(netlist, loop):
                 moved += 1
         lines.append(line)
     if not moved:
-        raise MeasurementError(f"the comparator has no device that closes the {loop} loop on {rule['gate']}")
+        raise MeasurementError(f"the {rule['block']} has no device that closes the {loop} loop on {rule['gate']}")
     print(f"{loop}: {moved} gate(s) moved onto {rule['input']}", flush=True)
     return "\n".join(lines) + "\n"
 
 
 def deck(header, cells, loop):
     rule = BREAKS[loop]
-    loop_input = f"xchannel.xcomparator.{rule['input']}"
+    loop_input = f"{INSTANCES[rule['block']]}.{rule['input']}"
     steps = []
     for code in POINTS[loop]:
         name = f"{loop}_code{code}"
@@ -62,7 +67,7 @@ def deck(header, cells, loop):
             f"wrdata {name}_current.txt probe_real probe_imag",
         ]
     return "\n".join([
-        f"* Comparator {loop} loop by double injection",
+        f"* {loop.capitalize()} loop by double injection",
         f'.include "{header}"', f'.include "{cells}"',
         *(f'.include "{ROOT / name}"' for name in ("spice/channel.spice", "benches/sensor.spice", "benches/channel_supply.spice")),
         "Xsensor in sensor",
@@ -95,7 +100,7 @@ def main():
         cells.write_text(broken(text, loop))
         simulate(folder, loop, deck(header, cells, loop))
 
-    for loop, figure_name in (("stage2", "stage2_margin_deg"), ("follower", "follower_margin_deg")):
+    for loop, figure_name in FIGURES.items():
         for code in POINTS[loop]:
             degrees, crossing, low = margin(folder, f"{loop}_code{code}")
             print(figure(figure_name, degrees))
