@@ -1,12 +1,14 @@
 # Punzel channel
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 COSIM := build/cosim/tot_counter_cosim.so
 RTL := rtl/tot_counter_cosim.sv rtl/tot_counter.sv
+LAYOUT_CELLS := bias
 NGSPICE_SCRIPTS := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../share/ngspice/scripts/src
 
-.PHONY: all hit test pytest signoff plots clean
+.PHONY: all hit test pytest signoff plots layout layout-plot clean
 
 all: $(COSIM) $(VENV)/done
 
@@ -35,6 +37,16 @@ plots: all
 	$(VENV)/bin/pip install --quiet matplotlib
 	signoff sim signoff/punzel.toml hit dac --corner tt,ss_cold --samples 0 --out build/plots
 	$(VENV)/bin/python doc/plots.py build/plots/spec
+
+# Layouts, drawn with klayout.db; the GDS stays in build/
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/devices.py
+	$(PYTHON_EXE) layout/$*.py $@
+
+# Layout plot for the datasheet, the bias leaf without its resistor tail
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py build/layout/bias.gds doc/bias_layout.png -0.5,-0.5,25,24.5
 
 # Tests
 pytest: all

@@ -133,11 +133,41 @@ sample.
 
 The measurement code is in `measure/`, with its tests in `tests/`.
 
+## Layout
+
+The leaves are drawn by Python scripts on klayout.db in `layout/`, from the kit's layers, with the device
+drawing functions of `layout/devices.py`, which the guide in `layout/` describes. `make layout` writes the
+GDS to `build/layout/`. The bias leaf is drawn so far. It was checked with `signoff extract` and with
+`signoff run --only drc,lvs,pex` on a scratch configuration of kind analog that lists `bias` alone. In a
+scratch deck at tt, ss_cold and ff_hot, its extracted netlist gave the schematic's unit current (254.0,
+191.3 and 328.6 nA) and started up on a 1 us ramp. `signoff/punzel.toml` still lists the leaves as
+schematics, so no row of the table above comes from a layout.
+
+| Bias leaf | Result |
+|---|---|
+| Devices and the 1 pF MIM over them | 24.4 by 23.8 um |
+| Bounding box with the four 84 um resistor bars | 24.4 by 89.5 um, 2182 um2 |
+| DRC, KLayout deck and Magic's full rules | 0 errors |
+| LVS | match, sizes within 1 % |
+| Wiring capacitance, extracted | 114 fF |
+
+| Port | Metal | Position |
+|---|---|---|
+| `vssa` | met1 | rail along the bottom edge |
+| `vdda` | met1 | rail at y = 22.5 um |
+| `startup`, `ith`, `vref`, `pbias`, `nbias` | met2 | trunks ending at the top edge, x = 6.75, 8.575, 10.81, 19.9, 22.8 um |
+
+The mirror's eight XMn2 units and XMn1 form one common-centroid row with a dummy at each end. The
+resistor bars cannot fit a 50 um pixel while the schematic keeps them at 84 um, as the failure note on the
+bias resistor's length explains.
+
+![Bias leaf without the MIM plates and the upper 65 um of the resistor bars](doc/bias_layout.png)
+
 ## Not built yet
 
-The layouts, the channel as a drawn cell, the Verilog-A model and its `model` and `linearity` benches, the
-counter's own bench and OpenROAD flow, and the four planted faults are not built yet. `signoff/pending`
-lists them with every open row. The design review's findings and their status are in
+The layouts of csa, comparator and tdac, the channel as a drawn cell, the Verilog-A model and its `model`
+and `linearity` benches, the counter's own bench and OpenROAD flow, and the four planted faults are not
+built yet. `signoff/pending` lists them with every open row. The design review's findings and their status are in
 `doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
 
 ## Files
@@ -148,4 +178,5 @@ lists them with every open row. The design review's findings and their status ar
 | `rtl/` | the ToT counter and its d_cosim wrapper |
 | `benches/` | ngspice decks and the Python searches that the sign-off runs |
 | `measure/` | measurement code, read by the benches |
+| `layout/` | klayout.db scripts that draw the leaves, and their device drawing functions |
 | `signoff/` | the locked limits, the project's configuration and its list of open items |
