@@ -41,9 +41,10 @@ CUTS = {
     "met3": ("via3", 0.20),
 }
 
-# smallest square pad on a metal for the cut below and the cut above it
+# smallest square pad on a metal for the cut below and the cut above it; li1 only
+# covers its mcon, so a via from li1 must land on li1 that is drawn anyway
 PAD_BELOW = {"met1": 0.29, "met2": 0.32, "met3": 0.50, "met4": 0.50}
-PAD_ABOVE = {"li1": 0.33, "met1": 0.32, "met2": 0.37, "met3": 0.50}
+PAD_ABOVE = {"li1": 0.17, "met1": 0.32, "met2": 0.37, "met3": 0.50}
 
 # front-end rules used by the drawing
 CONTACT = 0.17
@@ -152,11 +153,12 @@ class Frame:
 class Mos:
     """A drawn transistor, with the boxes of its parts in the cell's frame."""
 
-    def __init__(self, diffusion, gates, terminals, kind):
+    def __init__(self, diffusion, gates, terminals, kind, orient):
         self.diffusion = diffusion
         self.gates = gates
         self.terminals = terminals
         self.kind = kind
+        self.orient = orient
 
 
 def mos(cell, kind, x, y, w, l, gates=1, contacts=None, orient="R0",
@@ -206,7 +208,36 @@ def mos(cell, kind, x, y, w, l, gates=1, contacts=None, orient="R0",
 
     frame.place(diffusion, x, y)
     return Mos(frame.placed(diffusion), [frame.placed(b) for b in gate_boxes],
-               [frame.placed(b) if b else None for b in terminal_boxes], kind)
+               [frame.placed(b) if b else None for b in terminal_boxes], kind, orient)
+
+
+def gate_head(cell, device, side=1):
+    """Poly bar joining the gates of an R0 device above (side 1) or below (side -1) it.
+
+    The bar holds a licon beyond each outer gate, at the kit's spacing from the
+    diffusion, and returns their two li1 pads. A source or drain strip may run on
+    li1 across the bar between the pads.
+    """
+    if device.orient != "R0":
+        raise ValueError("gate heads are drawn on R0 devices")
+    spacing = CONTACT_TO_DIFF[device.kind]
+    box = device.diffusion
+    edge = box.top if side > 0 else box.bottom
+    near = edge + side * spacing
+    far = near + side * CONTACT
+    low, high = sorted((near - side * LI_ENCLOSURE, far + side * LI_ENCLOSURE))
+    left = device.gates[0].left - CONTACT - 0.13
+    right = device.gates[-1].right + CONTACT + 0.13
+    rect(cell, "poly", left, low, right, high)
+    for gate in device.gates:
+        rect(cell, "poly", gate.left, min(edge, low), gate.right, max(edge, high))
+    pads = []
+    for x in (left + 0.05, right - 0.05 - CONTACT):
+        rect(cell, "licon", x, min(near, far), x + CONTACT, max(near, far))
+        grow = NPC_ENCLOSURE
+        rect(cell, "npc", x - grow, min(near, far) - grow, x + CONTACT + grow, max(near, far) + grow)
+        pads.append(rect(cell, "li1", x - LI_ENCLOSURE, min(near, far), x + CONTACT + LI_ENCLOSURE, max(near, far)))
+    return pads
 
 
 class Row:

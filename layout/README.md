@@ -23,12 +23,13 @@ Every length is in um and every point is snapped to the 5 nm grid.
 | Function | Draws | Origin, orientation and terminals |
 |---|---|---|
 | `mos(cell, kind, x, y, w, l, gates=1, contacts=None, orient="R0")` | `nfet` or `pfet` with `gates` gates in series on one diffusion, its implant, and its n-well for a `pfet` | (x, y) is the lower left of the diffusion after `orient` (R0, R90, R180, R270, MX, MY). At R0 the gates are vertical poly bars and w runs up. Each diffusion region is 0.29 um long. A region whose `contacts` entry is true gets a li1 strip as tall as w, and `Mos.terminals` lists them in order (left to right at R0, bottom to top at R90). `Mos.gates` are the poly bars, 0.13 um past the diffusion, for the caller to join. |
+| `gate_head(cell, device, side=1)` | Poly bar joining every gate of an R0 device above it (side 1) or below it (-1), with a licon beyond each outer gate | Returns the two li1 pads. Source and drain strips may cross the bar on li1 between the pads. |
 | `unit_row(cell, kind, x, y, w, l, units, gates=1, contacts=None, dummies=False, strip=True)` | Units at R90 side by side under shared gate bands | (x, y) is the lower left of the first diffusion, a dummy's if there are dummies. Gaps are 0.55 um (nfet) or 0.64 um (pfet). `Row.units[i].terminals` run bottom to top, `Row.gate_contacts` are the li1 columns in the gaps, `Row.gate` is a met1 strip at the middle band's centre, and `Row.dummies` are the li1 ties of the dummies. |
 | `diode(cell, row, index, terminal)` | li1 from a unit's terminal strip to the gate contact in the gap at its right (at its left for the last unit) | |
 | `side_contact(cell, kind, band, edge, side)` | Poly licons on a horizontal gate band beside the diffusion edge at x = edge, outward by `side` (-1 or +1) | Returns the li1 column. |
 | `poly_contact(cell, x1, y1, x2, y2)` | Poly box with licons, npc and li1 | Returns the li1. |
 | `tap(cell, kind, x1, y1, x2, y2)` | Substrate tap (`"substrate"`, p+) or well tap (`"well"`, n+ in its own n-well), contacted along its length | Returns the li1, 0.12 um inside the tap across it. |
-| `via(cell, x, y, bottom, top)` | Stack of single cuts centred on (x, y) from `bottom` to `top` (li1, met1, met2, met3, met4), with a pad on each metal | |
+| `via(cell, x, y, bottom, top)` | Stack of single cuts centred on (x, y) from `bottom` to `top` (li1, met1, met2, met3, met4), with a pad on each metal | From li1 the pad only covers the mcon, so the stack must land on li1 that is drawn anyway. |
 | `mim(cell, x, y, w, l, margin=0.2)` | `cap_mim_m3_1` of w by l: capm from (x, y), met3 bottom plate `margin` beyond it, via3 array, met4 top plate 0.2 um inside it | Returns the met4 top plate and the met3 bottom plate. The top plate is the first terminal. |
 | `res_high_po(cell, x, y, w, l)` | Vertical `res_high_po` bar, w = 0.35 only | (x, y) is the lower left of the poly. The body marker is l long, which Magic reports as l. Returns the met1 pads of the heads, bottom first. |
 | `res_high_po_bars(cell, x, y, w, l, count, pitch)` | Bars side by side with psdm and npc merged | Returns each bar's heads. |
