@@ -15,13 +15,26 @@ XMn2f pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 XMn2g pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn2h pbias nbias degen vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* loop resistor, 338 kOhm at tt
-* Four bars of 84 um set Iu to 250 nA at tt. The weak-inversion estimate
-* n UT ln 8 / R with the kit's n = 1.5 gives 240 nA.
-XR1 degen r1 vssa sky130_fd_pr__res_high_po w=0.35 l=84
-XR2 r1 r2 vssa sky130_fd_pr__res_high_po w=0.35 l=84
-XR3 r2 r3 vssa sky130_fd_pr__res_high_po w=0.35 l=84
-XR4 r3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=84
+* loop resistor, sixteen bars in series
+* 324 um of bar set Iu to 254 nA at tt. The weak-inversion estimate
+* n UT ln 8 / R with the kit's n = 1.5 gives 240 nA. Short bars fold into a
+* block under the MIM, and each bar's heads add about 1 kOhm.
+XR1 degen r1 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR2 r1 r2 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR3 r2 r3 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR4 r3 r4 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR5 r4 r5 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR6 r5 r6 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR7 r6 r7 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR8 r7 r8 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR9 r8 r9 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR10 r9 r10 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR11 r10 r11 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR12 r11 r12 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR13 r12 r13 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR14 r13 r14 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR15 r14 r15 vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
+XR16 r15 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=20.25
 
 * nbias decoupling, 1 pF of MIM over the bias devices
 * The CSA's output leaving the rail after power-up kicked nbias by 2.4 mV
