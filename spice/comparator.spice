@@ -162,8 +162,8 @@ XMamplifier drive decision vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 a
 XMdrive1 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdrive2 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stage 2 compensation, 21 fF for 60 deg of margin at ff_hot
-XCdrive drive vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* stage 2 compensation, about 35 fF for 60 deg at code 0 and ff_hot
+XCdrive drive vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * stage 2 feedback
 * The follower sources the sink current at rest. The diode to drive takes the
