@@ -24,9 +24,11 @@ Rb2 level2 b2 1k
 Rb3 level3 b3 1k
 Rb4 level4 b4 1k
 
-* range setting at its nominal value
-Vrange0 range0 0 0
-Vrange1 range1 0 0
+* range setting 1, the nominal, through 1 kOhm
+Vrange0 range_level0 0 {vdd}
+Vrange1 range_level1 0 0
+Rrange0 range_level0 range0 1k
+Rrange1 range_level1 range1 1k
 
 Xdac out iref b0 b1 b2 b3 b4 range0 range1 0 tdac
 

@@ -1,6 +1,6 @@
 * Self-biased constant-gm bias
 
-.subckt bias vdda vssa nbias pbias vref ith
+.subckt bias vdda vssa nbias pbias vref ith range0 range1
 
 * nbias unit diode, w=1 l=4 at Iu
 XMn1 nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,14 +50,27 @@ XMkick pbias kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 XMp3 vref pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref vref vref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* threshold sink, two strings of three units
-* A string of three units in series copies 0.31 Iu (78 nA at tt). The sink
-* follows absolute temperature, which cancels the opposite drift of the
-* transient threshold at a flat sink (about -5 % at 80 C and +11 % at -40 C).
-XMth1a ith nbias th1b vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMth1b th1b nbias th1c vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMth1c th1c nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMth2a ith nbias th2b vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMth2b th2b nbias th2c vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMth2c th2c nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* threshold sink, a ladder of three to six levels on nbias
+* The range setting adds range0 + 2 range1 levels to the three, so I_th scales
+* as 1 / (3 + range) like the DAC's I_lsb, 50 nA at the nominal setting 1.
+* The sink follows absolute temperature, which cancels part of the opposite
+* drift of the transient threshold at a flat sink. Narrow short levels are
+* used because they fall 19 % from 27 C to -40 C, where w=1.1 l=4 levels
+* fall 14 %, and the trim range leaves I_th only an eighth of the sink.
+XMth1 ith nbias th1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMth2 th1 nbias th2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMth3 th2 nbias th3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMth4 th3 nbias th4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMth5 th4 nbias th5 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMth6 th5 nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level shorts, on the top of the ladder where their drop costs no current
+XMshort1 ith short1 th2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMshort0 th2 short0 th3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* range bit inverters, static, so they draw only leakage
+XMinvert0_p short0 range0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvert0_n short0 range0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvert1_p short1 range1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvert1_n short1 range1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

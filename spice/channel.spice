@@ -2,7 +2,7 @@
 
 .subckt channel in hit iref b0 b1 b2 b3 b4 range0 range1 vdda vssa
 
-Xbias vdda vssa nbias pbias vref sum bias
+Xbias vdda vssa nbias pbias vref sum range0 range1 bias
 Xcsa in vout vref nbias pbias vdda vssa csa
 Xcomparator vout sum hit nbias pbias vdda vssa comparator
 Xtdac sum iref b0 b1 b2 b3 b4 range0 range1 vssa tdac
