@@ -6,7 +6,7 @@ COSIM := build/cosim/tot_counter_cosim.so
 RTL := rtl/tot_counter_cosim.sv rtl/tot_counter.sv
 NGSPICE_SCRIPTS := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../share/ngspice/scripts/src
 
-.PHONY: all hit test pytest signoff plots clean
+.PHONY: all hit test pytest signoff plots range-table clean
 
 all: $(COSIM) $(VENV)/done
 
@@ -35,6 +35,12 @@ plots: all
 	$(VENV)/bin/pip install --quiet matplotlib
 	signoff sim signoff/punzel.toml hit dac --corner tt,ss_cold --samples 0 --out build/plots
 	$(VENV)/bin/python doc/plots.py build/plots/spec
+
+# Range setting and code map of the nominal channel at each process, written into benches/
+# Run it again after any change that moves the threshold; it takes about 10 minutes on two cores.
+range-table: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/range_table.toml range_table --samples 0 -j 2 --out build/range_table
+	PYTHONPATH=. $(VENV)/bin/python benches/range_table.py write build/range_table/spec/range_table
 
 # Tests
 pytest: all

@@ -1,6 +1,14 @@
 * Channel supply, trim range current and code
 
-.param code=16 range=0
+.param code=16
+
+* range setting of this process's nominal channel
+* A deck is given no process name, so the process is read from the kit's own
+* corner parameters: the oxide thickness for ss and ff, the NMOS threshold
+* for sf and fs.
+.include range_table.spice
+.param range={sw_tox_lv_corner > 4.2e-9 ? range_ss : sw_tox_lv_corner < 4.1e-9 ? range_ff :
++ sw_vth0_sky130_fd_pr__nfet_01v8 < -0.01 ? range_sf : sw_vth0_sky130_fd_pr__nfet_01v8 > 0.01 ? range_fs : range_tt}
 
 * supply, and the trim range current from the periphery's own supply
 Vdd vdda 0 {vdd}
