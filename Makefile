@@ -37,7 +37,8 @@ plots: all
 	$(VENV)/bin/python doc/plots.py build/plots/spec
 
 # Range setting and code map of the nominal channel at each process, written into benches/
-# Run it again after any change that moves the threshold; it takes about 10 minutes on two cores.
+# Run it again after any change that moves the threshold. It takes about 12 minutes on two cores, and
+# it needs the committed table only to load its deck, since every trial sets the range bits itself.
 range-table: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/range_table.toml range_table --samples 0 -j 2 --out build/range_table
 	PYTHONPATH=. $(VENV)/bin/python benches/range_table.py write build/range_table/spec/range_table

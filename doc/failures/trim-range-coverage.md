@@ -12,4 +12,6 @@ A flat sink moves the threshold by 3.55 e/nA at tt, 4.56 e/nA at ss and 2.71 e/n
 
 ## Fix
 
-Both `range` bits now scale I_th and I_lsb by one ratio, 4 / (3 + range): 1.33, 1, 0.8 and 0.67. In `tdac` they connect one or two more units to the reference diode, and in `bias` they add one or two levels to the threshold ladder, so both currents go as 1 / (3 + range). The ratio of I_th to I_lsb stays within 1.5 % over the four settings at every process and temperature. At the nominal setting I_th is 48.6 nA and I_lsb 21.5 nA, and the DAC units have 12 um2 of gate, half the first channel's. `make range-table` measures the code-16 threshold of the nominal channel at each setting and process and writes the setting nearest 1500 e (ss 2, tt 1, ff 0) into `benches/range_table.spice`, which every bench reads.
+Both `range` bits now scale I_th and I_lsb by one ratio, 4 / (3 + range): 1.33, 1, 0.8 and 0.67. In `tdac` they connect one or two more units to the reference diode, and in `bias` they add one or two levels to the threshold ladder, so both currents go as 1 / (3 + range). The ratio of I_th to I_lsb stays within 1.5 % over the four settings at every process and temperature. At the nominal setting I_th is 50 nA and I_lsb 21.5 nA, and the DAC units have 12 um2 of gate, half the first channel's (DNL 0.32 LSB, worst of 30 samples at ss_cold). `make range-table` measures the code-16 threshold of the nominal channel at each setting and process and writes the setting nearest 1500 e (ss 2, tt 1, ff 0) into `benches/range_table.spice`, which every bench reads.
+
+With the range table in place, the nominal channel's code 0 and code 31 lie at 303 e and 2745 e at tt, 285 e and 2726 e at ss, and 346 e and 2893 e at ff. Against the untuned sigma of 30 samples (346 e, 398 e and 307 e) that is 3.46 and 3.60 sigma at tt, 3.05 and 3.08 at ss, and 3.76 and 4.54 at ff, and all 60 samples of the `coverage` bench tune to between 1451 e and 1547 e.
