@@ -8,7 +8,7 @@ RTL := rtl/tot_counter_cosim.sv rtl/tot_counter.sv
 LAYOUT_CELLS := bias
 NGSPICE_SCRIPTS := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../share/ngspice/scripts/src
 
-.PHONY: all hit test pytest signoff plots layout layout-plot clean
+.PHONY: all hit test pytest signoff plots range-table layout layout-plot clean
 
 all: $(COSIM) $(VENV)/done
 
@@ -47,6 +47,13 @@ build/layout/%.gds: layout/%.py layout/devices.py
 # Layout plot for the datasheet, the bias leaf without its resistor tail
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py build/layout/bias.gds doc/bias_layout.png -0.5,-0.5,25,24.5
+
+# Range setting and code map of the nominal channel at each process, written into benches/
+# Run it again after any change that moves the threshold. It takes about 12 minutes on two cores, and
+# it needs the committed table only to load its deck, since every trial sets the range bits itself.
+range-table: all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/range_table.toml range_table --samples 0 -j 2 --out build/range_table
+	PYTHONPATH=. $(VENV)/bin/python benches/range_table.py write build/range_table/spec/range_table
 
 # Tests
 pytest: all
