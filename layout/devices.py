@@ -162,7 +162,7 @@ class Mos:
 
 
 def mos(cell, kind, x, y, w, l, gates=1, contacts=None, orient="R0",
-        extension=GATE_EXTENSION, implant=True, well=True):
+        extension=GATE_EXTENSION, implant=True, well=True, lengths=None):
     """Transistor of `gates` gates in series along one diffusion.
 
     In its own frame the gates are vertical poly bars and the channel width runs up.
@@ -170,11 +170,16 @@ def mos(cell, kind, x, y, w, l, gates=1, contacts=None, orient="R0",
     `contacts` is true for a region it gets licons and a li1 strip as tall as the
     diffusion, which is the terminal. (x, y) is the lower left of the diffusion after
     `orient`. Gate poly stops `extension` beyond the diffusion: the caller joins it.
+    With `lengths`, each gate has its own length and `gates` follows from it.
     """
+    if lengths is None:
+        lengths = [l] * gates
+    gates = len(lengths)
+    starts = [(i + 1) * SOURCE_DRAIN + sum(lengths[:i]) for i in range(gates)]
     if contacts is None:
         contacts = [True] * (gates + 1)
     frame = Frame(cell, orient)
-    length = (gates + 1) * SOURCE_DRAIN + gates * l
+    length = (gates + 1) * SOURCE_DRAIN + sum(lengths)
     diffusion = frame.rect("diff", 0, 0, length, w)
 
     # implant and well
@@ -187,9 +192,8 @@ def mos(cell, kind, x, y, w, l, gates=1, contacts=None, orient="R0",
 
     # gates
     gate_boxes = []
-    for i in range(gates):
-        left = (i + 1) * SOURCE_DRAIN + i * l
-        gate_boxes.append(frame.rect("poly", left, -extension, left + l, w + extension))
+    for left, size in zip(starts, lengths):
+        gate_boxes.append(frame.rect("poly", left, -extension, left + size, w + extension))
 
     # source and drain contacts
     terminal_boxes = []
@@ -199,7 +203,7 @@ def mos(cell, kind, x, y, w, l, gates=1, contacts=None, orient="R0",
         if not contacts[i]:
             terminal_boxes.append(None)
             continue
-        left = i * (SOURCE_DRAIN + l) + DIFF_ENCLOSURE
+        left = i * SOURCE_DRAIN + sum(lengths[:i]) + DIFF_ENCLOSURE
         for cut_y in ys:
             frame.rect("licon", left, cut_y, left + CONTACT, cut_y + CONTACT)
         bottom = min(0, ys[0] - LI_ENCLOSURE)
@@ -251,7 +255,7 @@ class Row:
 
 
 def unit_row(cell, kind, x, y, w, l, units, gates=1, contacts=None, dummies=False,
-             gap=None, strip=True, implant=True, well=True):
+             gap=None, strip=True, implant=True, well=True, gap_contacts=True):
     """Units side by side under shared horizontal gate bands, lower left at (x, y).
 
     Each unit is a vertical diffusion w wide with `gates` gates in series along it,
@@ -259,7 +263,9 @@ def unit_row(cell, kind, x, y, w, l, units, gates=1, contacts=None, dummies=Fals
     wide and carry the gate contacts on li1, so every unit has the same neighbours.
     With `strip`, a met1 strip across the middle band joins the gate contacts. With
     `dummies`, one more unit at each end has its own gates, tied on li1 to its
-    source and drain; the caller takes the tie to a rail.
+    source and drain; the caller takes the tie to a rail. Without `gap_contacts`
+    the gaps stay empty, down to the diffusion spacing, and the caller contacts the
+    bands at an end of the row with `side_contact`.
     """
     if units < 2:
         raise ValueError("a unit row needs two units or more")
@@ -278,7 +284,7 @@ def unit_row(cell, kind, x, y, w, l, units, gates=1, contacts=None, dummies=Fals
 
     # gate contacts in the gaps
     gate_contacts = []
-    for i in range(units - 1):
+    for i in range(units - 1 if gap_contacts else 0):
         middle = first + i * pitch + w + gap / 2
         lows, highs = [], []
         for band in bands:
@@ -294,7 +300,7 @@ def unit_row(cell, kind, x, y, w, l, units, gates=1, contacts=None, dummies=Fals
         gate_contacts.append(rect(cell, "li1", middle - CONTACT / 2, min(lows) - LI_ENCLOSURE,
                                   middle + CONTACT / 2, max(highs) + LI_ENCLOSURE))
     gate = None
-    if strip:
+    if strip and gate_contacts:
         centre = bands[len(bands) // 2].center().y
         for contact in gate_contacts:
             rect(cell, "mcon", contact.left, centre - CONTACT / 2, contact.right, centre + CONTACT / 2)
@@ -329,6 +335,30 @@ def unit_row(cell, kind, x, y, w, l, units, gates=1, contacts=None, dummies=Fals
     return Row(drawn, ties, gate_contacts, gate)
 
 
+def tied_row(cell, kind, x, y, w, l, units, gap=0.27, implant=True, well=True):
+    """Units under one gate band at narrow gaps, with a dummy at each end on the gate net.
+
+    The gaps hold no contacts. The band is contacted beyond each dummy, and each
+    dummy's source and drain are tied to that contact, so the whole dummy sits on the
+    gate net and LVS drops it. (x, y) is the lower left of the first dummy's diffusion.
+    Returns a Row of the inner units whose gate contacts are the two ties.
+    """
+    row = unit_row(cell, kind, x, y, w, l, units + 2, gap=gap, gap_contacts=False,
+                   implant=implant, well=well)
+    ties = []
+    for dummy, side in ((row.units[0], -1), (row.units[-1], 1)):
+        outer = dummy.diffusion.left if side < 0 else dummy.diffusion.right
+        near = outer + side * CONTACT_TO_DIFF[kind]
+        far = near + side * CONTACT
+        for band in dummy.gates:
+            side_contact(cell, kind, band, outer, side)
+        ends = [t for t in dummy.terminals if t is not None]
+        for terminal in ends:
+            rect(cell, "li1", far, terminal.bottom, outer, terminal.top)
+        ties.append(rect(cell, "li1", near, ends[0].bottom, far, ends[-1].top))
+    return Row(row.units[1:-1], [], ties, None)
+
+
 def diode(cell, row, index, terminal):
     """Ties one terminal of a unit to the gate contact in the gap beside it, on li1."""
     strip = row.units[index].terminals[terminal]
@@ -348,6 +378,10 @@ def side_contact(cell, kind, band, edge, side):
     rect(cell, "poly", far + side * 0.08, band.bottom, band.center().x, band.top)
     count = min(BAND_CONTACTS, cut_count(band.height(), CONTACT, CONTACT_SPACE, 0.08))
     ys = cut_row(count, CONTACT, CONTACT_SPACE, band.bottom, band.top)
+
+    # a band under 0.27 um gets a wider pad beside the diffusion to enclose its licon
+    if band.height() < CONTACT + 0.1:
+        rect(cell, "poly", near - side * 0.08, ys[0] - 0.05, far + side * 0.08, ys[-1] + CONTACT + 0.05)
     for cut_y in ys:
         rect(cell, "licon", near, cut_y, far, cut_y + CONTACT)
     grow = NPC_ENCLOSURE
@@ -454,3 +488,135 @@ def resistor_head(cell, x, end, inward):
     for i in range(6):
         draw("mcon", 0.09, 0.26, 0.095 + 0.36 * i, 0.265 + 0.36 * i)
     return draw("met1", 0.05, 0.30, 0.03, 2.135)
+
+
+class SplitRow:
+    """A drawn row of units with gates of their own: units left to right, each
+    letter's gate contacts, and the dummies' ties."""
+
+    def __init__(self, units, dummies, contacts, order):
+        self.units = units
+        self.dummies = dummies
+        self.contacts = contacts
+        self.order = order
+
+
+def split_row(cell, kind, x, y, w, l, order, dummies=True, implant=True, well=True):
+    """Units side by side, one for each letter of `order`, with one gate net a letter.
+
+    Neighbours of the same letter share their gate band and a contact column in the
+    gap between them. A unit whose neighbours both carry other letters must stand at
+    an end of the row, and its contact goes in the gap beside the dummy. Every gap is
+    wide enough for that contact next to a dummy's gate, so all units see the same
+    neighbours. (x, y) is the lower left of the first diffusion, a dummy's if there
+    are dummies. Returns the units, their contacts by letter, and the dummies' ties.
+    """
+    spacing = CONTACT_TO_DIFF[kind]
+    gap = snap(spacing + CONTACT + 0.05 + 0.21 + GATE_EXTENSION + 0.004)
+    pitch = w + gap
+    first = x + (pitch if dummies else 0)
+    count = len(order)
+    drawn = [mos(cell, kind, first + i * pitch, y, w, l, 1, None, "R90", implant=False, well=False)
+             for i in range(count)]
+
+    # gate bands, joined across gaps between units of one letter
+    for i in range(count - 1):
+        if order[i] == order[i + 1]:
+            band = drawn[i].gates[0]
+            rect(cell, "poly", drawn[i].diffusion.right, band.bottom, drawn[i + 1].diffusion.left, band.top)
+
+    # gate contacts, in the gaps inside a run of one letter, or beside the end of the row
+    contacts = {letter: [] for letter in order}
+    for i in range(count):
+        band = drawn[i].gates[0]
+        inside = i + 1 < count and order[i + 1] == order[i]
+        alone = (i == 0 or order[i - 1] != order[i]) and not inside
+        if not (inside or alone):
+            continue
+        if inside:
+            middle = drawn[i].diffusion.right + gap / 2
+        elif i == 0:
+            middle = drawn[i].diffusion.left - spacing - CONTACT / 2
+        elif i == count - 1:
+            middle = drawn[i].diffusion.right + spacing + CONTACT / 2
+        else:
+            raise ValueError(f"unit {i} of {order} has no gap for its gate contact")
+        left, right = middle - CONTACT / 2, middle + CONTACT / 2
+        rect(cell, "poly", min(left - 0.05, drawn[i].diffusion.left), band.bottom,
+             max(right + 0.05, drawn[i].diffusion.right), band.top)
+        contacts[order[i]].append(band_contact(cell, band, left, right))
+
+    # dummies
+    ties = []
+    if dummies:
+        for side in (-1, 1):
+            anchor = first - pitch if side < 0 else first + count * pitch
+            dummy = mos(cell, kind, anchor, y, w, l, 1, None, "R90", implant=False, well=False)
+            outer = dummy.diffusion.left if side < 0 else dummy.diffusion.right
+            near = outer + side * spacing
+            far = outer + side * (spacing + CONTACT)
+            side_contact(cell, kind, dummy.gates[0], outer, side)
+            for terminal in dummy.terminals:
+                rect(cell, "li1", far, terminal.bottom, outer, terminal.top)
+            ends = dummy.terminals
+            ties.append(rect(cell, "li1", near, ends[0].bottom, far, ends[-1].top))
+
+    # implant and well over the whole row
+    low_x = first - (pitch if dummies else 0)
+    high_x = first + (count - 1) * pitch + w + (pitch if dummies else 0)
+    length = drawn[0].diffusion.height()
+    if implant:
+        grow = IMPLANT_ENCLOSURE
+        rect(cell, "nsdm" if kind == "nfet" else "psdm", low_x - grow, y - grow, high_x + grow, y + length + grow)
+    if well and kind == "pfet":
+        grow = WELL_ENCLOSURE
+        rect(cell, "nwell", low_x - grow, y - grow, high_x + grow, y + length + grow)
+    return SplitRow(drawn, ties, contacts, order)
+
+
+def band_contact(cell, band, left, right):
+    """Column of licons on a horizontal gate band between x = left and right; returns its li1."""
+    count = min(BAND_CONTACTS, cut_count(band.height(), CONTACT, CONTACT_SPACE, 0.08))
+    ys = cut_row(count, CONTACT, CONTACT_SPACE, band.bottom, band.top)
+    for cut_y in ys:
+        rect(cell, "licon", left, cut_y, right, cut_y + CONTACT)
+    grow = NPC_ENCLOSURE
+    rect(cell, "npc", left - grow, ys[0] - grow, right + grow, ys[-1] + CONTACT + grow)
+    return rect(cell, "li1", left, ys[0] - LI_ENCLOSURE, right, ys[-1] + CONTACT + LI_ENCLOSURE)
+
+
+def turned(cell, orient, x, y, draw):
+    """Group drawn by `draw(scratch)` and copied into `cell` turned by `orient`.
+
+    The lower left of the group's diffusion lands on (x, y). Returns what `draw`
+    returned, with every box in it turned and moved alike.
+    """
+    layout = cell.layout()
+    scratch = layout.create_cell("turned")
+    drawn = draw(scratch)
+    diffusion = scratch.dbbox_per_layer(layout.layer(*LAYERS["diff"]))
+    rotation = db.DTrans(ORIENTATIONS[orient])
+    moved = rotation * diffusion
+    trans = db.DTrans(db.DVector(snap(x - moved.left), snap(y - moved.bottom))) * rotation
+    for index in layout.layer_indexes():
+        for shape in scratch.shapes(index).each():
+            cell.shapes(index).insert(shape.dbox.transformed(trans))
+    layout.delete_cell(scratch.cell_index())
+    return moved_boxes(drawn, trans)
+
+
+def moved_boxes(item, trans):
+    """A copy of a drawn group's record with every box in it moved by `trans`."""
+    if isinstance(item, db.DBox):
+        return trans * item
+    if isinstance(item, list):
+        return [moved_boxes(value, trans) for value in item]
+    if isinstance(item, tuple):
+        return tuple(moved_boxes(value, trans) for value in item)
+    if isinstance(item, dict):
+        return {key: moved_boxes(value, trans) for key, value in item.items()}
+    if hasattr(item, "__dict__"):
+        copy = object.__new__(type(item))
+        copy.__dict__ = {key: moved_boxes(value, trans) for key, value in item.__dict__.items()}
+        return copy
+    return item
