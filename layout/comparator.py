@@ -11,6 +11,9 @@ from devices import (CONTACT, DBU, LI_ENCLOSURE, NPC_ENCLOSURE, band_contact, di
 MET1 = 0.29
 MET2 = 0.3
 
+# the narrowest met2 for the nets whose load sets the comparator's speed
+SIGNAL = 0.14
+
 # outline
 RIGHT = 28.1
 TOP = 32.2
@@ -62,7 +65,7 @@ MIRROR_X = 14.775
 SOURCE_GAP = 0.83
 
 # logic band: PMOS on the top rail's taps, NMOS under the logic tap
-LOGIC_X = 9.4
+LOGIC_X = 8.765
 LOGIC_P_Y = 28.81
 LOGIC_N_TOP = 31.45
 
@@ -76,20 +79,20 @@ VREF_X = 2.375
 LOCAL_X2 = 5.215
 VOUT_X = 6.42
 DECISION_X = 7.5
-LOAD_X = 8.05
+LOAD_X = 8.1
 VDDA_X = 8.75
 FILTER_IN_X = 11.0
 FILTER_TAIL_X = 13.7
 LIMIT_X = 14.2
 FILTER_LOAD_X = 15.65
 LIMIT_MIRROR_X = 0.97
-LEVEL_X = 13.75
+LEVEL_X = 13.2
 FILTER_OUT_X = 17.8
 VREF_SWITCH_X = 14.335
-PRECHARGE_TRUNK_X = 19.085
-PRECHARGE_N_TRUNK_X = 20.435
+PRECHARGE_TRUNK_X = 25.7
+PRECHARGE_N_TRUNK_X = 24.6
 STARTUP_DOWN_X = 10.45
-ARMED_N_X = 12.7
+ARMED_N_X = 19.4
 STARTUP_X = 18.3
 VSSA_X = 22.7
 STAGE_TAP_X = 12.0
@@ -115,9 +118,10 @@ FILTER_IN_Y = 17.75
 PRECHARGE_Y = 19.2
 DECISION_Y = 19.435
 DRIVE_Y = 18.7
+LOAD_Y = 19.775
 HYSTERESIS_Y = 21.8
 LOCAL_STRAP_Y = 21.9
-LEVEL_Y = 18.75
+LEVEL_Y = 18.72
 LEVEL_OFF_Y = 20.79
 FILTER_OUT_Y = 10.45
 PRECHARGE_UB_Y = 8.3
@@ -128,14 +132,15 @@ PRECHARGE_LT_Y = 22.35
 PRECHARGE_N_LT_Y = 21.3
 DRIVE_OFF_Y = 20.35
 ARMED_N_Y = 27.2
+STARTUP_Y = 27.2
 PBIAS_Y = 24.5
 
 # capacitors: capm lower left, width and length
 BASELINE = (5.9, 0.5, 22, 23)
-DRIVE_CAP = (20.0, 24.4, 4, 4)
+DRIVE_CAP = (7.6, 24.4, 4, 4)
 PLATE_VIAS = (9.0, 12.0, 16.0, 20.0, 26.0)
 VBL_EXIT = (4.25, VBL_Y)
-DRIVE_EXIT = (25.7, 26.5)
+DRIVE_EXIT = (5.4, 26.5)
 
 # logic band met1 tracks
 TRACKS = (29.02, 29.55, 30.175, 30.755, 31.24)
@@ -169,8 +174,8 @@ def line(cell, x1, x2, y):
     return hwire(cell, "met1", min(x1, x2) - 0.16, max(x1, x2) + 0.16, y, 0.23)
 
 
-def trunk(cell, x, y1, y2):
-    return vwire(cell, "met2", x, min(y1, y2) - 0.16, max(y1, y2) + 0.16, MET2)
+def trunk(cell, x, y1, y2, width=MET2):
+    return vwire(cell, "met2", x, min(y1, y2) - 0.16, max(y1, y2) + 0.16, width)
 
 
 def port(cell, metal, x, y, name):
@@ -247,7 +252,8 @@ def draw_cascode(cell):
 
 
 def draw_stage2(cell):
-    """XMfollower, XMclamp and XMamplifier on one decision gate, XMkick and XMhysteresis_on."""
+    """XMfollower, XMclamp and XMamplifier on one decision gate, XMkick, XMhysteresis_on and
+    XMlevel_n."""
     devices = {}
     devices["follower"] = single(cell, "nfet", STAGE_X, STAGE_Y, 2, 0.5, 1)
 
@@ -261,17 +267,25 @@ def draw_stage2(cell):
     devices["clamp"] = (clamp, contact)
     devices["amplifier"] = (amplifier, contact)
 
-    # XMhysteresis_on and XMkick share one contact on level, their bands centred alike
+    # XMkick and XMhysteresis_on share one contact on level, their bands centred alike
     x = amplifier.diffusion.right + 0.55
-    devices["hysteresis_on"] = single(cell, "nfet", x, STAGE_Y, 0.42, 0.5, 1)
-    devices["kick"] = single(cell, "nfet", x + 0.97, STAGE_Y + 0.175, 0.42, 0.15, -1)
-    rect(cell, "nsdm", LIMIT[0] - 0.125, STAGE_Y - 0.125, x + 1.39 + 0.125, STAGE_Y + 1.08 + 0.125)
+    devices["kick"] = single(cell, "nfet", x, STAGE_Y + 0.175, 0.42, 0.15, 1)
+    devices["hysteresis_on"] = single(cell, "nfet", x + 0.97, STAGE_Y, 0.42, 0.5, -1)
+
+    # XMlevel_n, drive to level, beside the stage it follows
+    x += 0.97 + 0.42 + 0.47
+    devices["level"] = single(cell, "nfet", x, STAGE_Y, 0.42, 0.5, 1)
+    rect(cell, "nsdm", LIMIT[0] - 0.125, STAGE_Y - 0.125, x + 0.42 + 0.125, STAGE_Y + 1.08 + 0.125)
     return devices
 
 
 def draw_mirror(cell):
-    """XMload and XMcopy as two units each, in common-centroid order, dummies on load."""
-    return tied_row(cell, "pfet", MIRROR[0], MIRROR[1], 0.5, 2, 4, well=False)
+    """XMload (A) and XMcopy (B) as two units each in ABBA order, a dummy at each end on vdda.
+
+    The dummies have gates of their own: tied to load, their junctions would add to the
+    node that sets stage 1's speed.
+    """
+    return unit_row(cell, "pfet", MIRROR[0], MIRROR[1], 0.5, 2, 4, dummies=True, strip=False, well=False)
 
 
 def draw_limit(cell):
@@ -323,12 +337,15 @@ def draw_local(cell):
 
 def draw_hysteresis_off(cell):
     """XMhysteresis_off, from hysteresis to drive, beside the stage 1 mirror."""
-    return single(cell, "pfet", 11.6, MIRROR[1] + 0.5, 0.42, 0.5, 1)
+    return single(cell, "pfet", 12.1, MIRROR[1] + 0.5, 0.42, 0.5, 1)
 
 
 # logic columns: name, its NMOS as (w, gate lengths) in series, its PMOS as (w, l), and whether
-# one gate runs through both
+# one gate runs through both; the keeper and inverter 1 come first, above the level trunk
 LOGIC = [
+    ("clear", [(1, [0.5, 0.5])], (0.42, 4), False),
+    ("inverter1", [(0.84, [0.25])], (0.42, 0.35), True),
+    ("inverter2", [(0.42, [0.35])], (1, 0.35), True),
     ("start", [(0.42, [0.5])], (0.42, 1), True),
     ("set", [(1, [0.5])], (0.42, 0.5), False),
     ("arm", [(0.42, [0.5])], (0.42, 1), True),
@@ -336,9 +353,6 @@ LOGIC = [
     ("flag", [(0.42, [0.5])], (0.42, 1), True),
     ("hold", [(0.42, [0.5])], (0.42, 0.5), True),
     ("hold_n", [(0.42, [0.5])], (0.42, 0.5), True),
-    ("clear", [(1, [0.5, 0.5]), (0.42, [0.5])], (0.42, 4), False),
-    ("inverter1", [(0.84, [0.25])], (0.42, 0.35), True),
-    ("inverter2", [(0.42, [0.35])], (1, 0.35), True),
 ]
 
 
@@ -503,7 +517,7 @@ def wire_stage1(cell, groups):
 
     # vout: top edge down to both XMinput units, and over to XMlimit's drain
     contacts = pair.contacts["A"]
-    vwire(cell, "met2", VOUT_X, min(c.center().y for c in contacts) - 0.16, TOP, MET2)
+    vwire(cell, "met2", VOUT_X, min(c.center().y for c in contacts) - 0.16, TOP, SIGNAL)
     port(cell, "met2", VOUT_X, TOP - 0.3, "vout")
     for contact in contacts:
         via(cell, VOUT_X, contact.center().y, "li1", "met2")
@@ -519,39 +533,41 @@ def wire_stage1(cell, groups):
     mcon(cell, x, 10.5)
     line(cell, x, DECISION_X, 10.5)
     via(cell, DECISION_X, 10.5, "met1", "met2")
-    trunk(cell, DECISION_X, 10.5, DECISION_Y)
+    trunk(cell, DECISION_X, 10.5, DECISION_Y, SIGNAL)
     via(cell, DECISION_X, DECISION_Y, "li1", "met2")
     mcon(cell, drain.right - 0.15, CASCODE_Y)
     line(cell, drain.right - 0.15, DECISION_X, CASCODE_Y)
     via(cell, DECISION_X, CASCODE_Y, "met1", "met2")
-    li(cell, STAGE_X, DECISION_Y - 0.085, stage["kick"][0].diffusion.right + 0.36, DECISION_Y + 0.085)
+    on, _ = stage["hysteresis_on"]
+    li(cell, STAGE_X, DECISION_Y - 0.085, on.diffusion.right, DECISION_Y + 0.085)
     follower, _ = stage["follower"]
     stub(cell, follower.terminals[1], DECISION_Y)
     clamp, contact = stage["clamp"]
     bottom = clamp.terminals[0]
     li(cell, bottom.left, bottom.bottom, contact.right, bottom.top)
     li(cell, contact.left, bottom.bottom, contact.right, DECISION_Y)
-    on, _ = stage["hysteresis_on"]
     stub(cell, on.terminals[1], DECISION_Y)
+
+    # XMkick: both ends on decision, tied on its left, where XMamplifier leaves room
     kick, _ = stage["kick"]
     low, high = kick.terminals
-    edge = kick.diffusion.right + 0.19
+    edge = kick.diffusion.left - 0.19
     for terminal in (low, high):
-        li(cell, terminal.left, terminal.bottom, edge + 0.17, terminal.top)
-    li(cell, edge, low.bottom, edge + 0.17, DECISION_Y)
+        li(cell, edge - 0.17, terminal.bottom, terminal.right, terminal.top)
+    li(cell, edge - 0.17, low.bottom, edge, DECISION_Y)
 
-    # load: XMinput's drains up to the mirror
+    # load: XMinput's drains up to the mirror's middle gap contact, which is its gate
     for unit, y in ((pair.units[3], 4.8), (pair.units[0], 13.6)):
         x = unit.terminals[1].center().x
         mcon(cell, x, y)
         line(cell, x, LOAD_X, y)
         via(cell, LOAD_X, y, "met1", "met2")
     mirror = groups["mirror"]
-    target = mirror.units[3].terminals[0]
-    x = target.left + 0.17
-    trunk(cell, LOAD_X, 4.8, target.center().y)
-    hwire(cell, "met2", LOAD_X - 0.15, x, target.center().y, MET2)
-    via(cell, x, target.center().y, "li1", "met2")
+    gate = mirror.gate_contacts[1]
+    li(cell, gate.left, LOAD_Y - 0.085, gate.right, gate.top)
+    trunk(cell, LOAD_X, 4.8, LOAD_Y, SIGNAL)
+    via(cell, LOAD_X, LOAD_Y, "li1", "met2")
+    assert gate.left <= LOAD_X - 0.085 + 1e-6 and LOAD_X + 0.085 <= gate.right + 1e-6
 
     # vdda down to XMfilter_input2, XMfilter_output2 and XMfollower
     upper, lower = filter_pair.units[3].terminals[1], filter_pair.units[2].terminals[1]
@@ -650,27 +666,30 @@ def wire_limit(cell, groups):
 
 
 def wire_stage2(cell, groups):
-    """drive, hysteresis, level and the mirror around stage 2."""
+    """The stage 1 mirror, drive, level and hysteresis around stage 2."""
     stage = groups["stage2"]
     mirror = groups["mirror"]
     local = groups["local"]
     off, off_gate = groups["hysteresis_off"]
 
-    # mirror: copy drains onto the decision strip, load units onto the dummies' ties
+    # mirror: copy drains onto the decision strip, load units onto the gate, dummies on vdda
     for index in (1, 2):
         stub(cell, mirror.units[index].terminals[0], DECISION_Y)
-    for index, side in ((0, -1), (3, 1)):
-        strip = mirror.units[index].terminals[0]
-        li(cell, strip.left - 0.27 if side < 0 else strip.left, strip.bottom,
-           strip.right + 0.27 if side > 0 else strip.right, strip.top)
+    for index in (0, 3):
+        diode(cell, mirror, index, 0)
     for unit in mirror.units:
         stub(cell, unit.terminals[1], MIDDLE_TAP[0] + 0.12)
+    for tie in mirror.dummies:
+        li(cell, tie.left, tie.top, tie.right, MIDDLE_TAP[0] + 0.12)
 
-    # amplifier's source to the tap
+    # sources of XMamplifier and XMlevel_n to the tap
     amplifier, contact = stage["amplifier"]
-    stub(cell, amplifier.terminals[0], STAGE_TAP[1] - 0.12)
+    shifter, shifter_gate = stage["level"]
+    for device in (amplifier, shifter):
+        stub(cell, device.terminals[0], STAGE_TAP[1] - 0.12)
 
-    # drive: follower gate and clamp source on li1, amplifier drain, drive PMOS, XMhysteresis_off
+    # drive: follower gate and clamp source on li1, amplifier drain, drive PMOS,
+    # XMhysteresis_off and XMlevel_n
     follower, follower_gate = stage["follower"]
     clamp, _ = stage["clamp"]
     top = clamp.terminals[1]
@@ -684,13 +703,30 @@ def wire_stage2(cell, groups):
     via(cell, DRIVE_X, DRIVE_Y, "met1", "met2")
     first, second = local.units[1].terminals[0], local.units[2].terminals[0]
     li(cell, first.left, first.bottom, second.right, first.top)
-    trunk(cell, DRIVE_X, DRIVE_Y, first.center().y)
+    trunk(cell, DRIVE_X, DRIVE_Y, DRIVE_EXIT[1], SIGNAL)
     via(cell, DRIVE_X, first.center().y, "li1", "met2")
     bottom = off.terminals[0]
     stub(cell, bottom, DRIVE_OFF_Y - 0.085)
     via(cell, DRIVE_X, DRIVE_OFF_Y, "met1", "met2")
-    line(cell, DRIVE_X, bottom.center().x, DRIVE_OFF_Y)
+    x = shifter_gate.center().x
+    line(cell, DRIVE_X, x, DRIVE_OFF_Y)
     mcon(cell, bottom.center().x, DRIVE_OFF_Y)
+    via(cell, x, DRIVE_OFF_Y, "met1", "met2")
+    trunk(cell, x, shifter_gate.center().y, DRIVE_OFF_Y, SIGNAL)
+    via(cell, x, shifter_gate.center().y, "li1", "met2")
+
+    # level: XMkick and XMhysteresis_on gates and XMlevel_n's drain, then up the level trunk
+    _, shared = stage["kick"]
+    drain = shifter.terminals[1]
+    mcon(cell, shared.center().x, LEVEL_Y)
+    line(cell, shared.center().x, LEVEL_X, LEVEL_Y)
+    vwire(cell, "met1", LEVEL_X, LEVEL_Y - 0.115, drain.center().y + 0.16, 0.32)
+    via(cell, LEVEL_X, drain.center().y, "li1", "met2")
+    assert drain.left <= LEVEL_X - 0.085
+    mcon(cell, off_gate.center().x, LEVEL_OFF_Y)
+    line(cell, off_gate.center().x, LEVEL_X, LEVEL_OFF_Y)
+    via(cell, LEVEL_X, LEVEL_OFF_Y, "met1", "met2")
+    trunk(cell, LEVEL_X, drain.center().y, TRACKS[0], SIGNAL)
 
     # hysteresis: XMhysteresis_on's source and XMhysteresis_off's source
     on, _ = stage["hysteresis_on"]
@@ -731,17 +767,10 @@ def wire_pmos(cell, groups):
     for unit in local.units:
         stub(cell, unit.terminals[1], TOP_TAP[0] + 0.12)
 
-    # level: XMlevel_p1 to 3 joined, down to stage 2 and XMhysteresis_off
+    # level: XMlevel_p1 to 3 joined onto the level trunk
     first, last = local.units[3].terminals[0], local.units[5].terminals[0]
     li(cell, first.left, first.bottom, last.right, first.top)
     via(cell, LEVEL_X, first.center().y, "li1", "met2")
-    stage = groups["stage2"]
-    _, shared = stage["hysteresis_on"]
-    trunk(cell, LEVEL_X, LEVEL_Y, TRACKS[4])
-    for x, y in ((shared.center().x, LEVEL_Y), (groups["hysteresis_off"][1].center().x, LEVEL_OFF_Y)):
-        mcon(cell, x, y)
-        line(cell, x, LEVEL_X, y)
-        via(cell, LEVEL_X, y, "met1", "met2")
 
     # long sources: reference chain from vdda at the bottom to filter_bias, hysteresis chain
     units = sources.units
@@ -758,7 +787,8 @@ def wire_pmos(cell, groups):
     via(cell, top.center().x, top.center().y, "li1", "met2")
     trunk(cell, top.center().x, HYSTERESIS_Y, top.center().y)
     via(cell, top.center().x, HYSTERESIS_Y, "met1", "met2")
-    line(cell, groups["hysteresis_x"], top.center().x, HYSTERESIS_Y)
+    off = groups["hysteresis_off"][0].terminals[1].center().x
+    line(cell, min(groups["hysteresis_x"], off), top.center().x, HYSTERESIS_Y)
 
     # filter mirror: sources up, load units onto the dummies' ties, copy units to XMfilter_connect
     for unit in mirror.units:
@@ -866,16 +896,10 @@ def wire_logic(cell, groups):
 
     # sources to the rails, shared drains
     for name, column in logic.items():
-        p, devices = column["p"], column["n"]
+        p, n = column["p"], column["n"][0]
         stub(cell, p.terminals[0], TOP_TAP[1] - 0.12)
-        if name == "clear":
-            stub(cell, devices[0].terminals[-1], LOGIC_TAP[0] + 0.12)
-            stub(cell, devices[1].terminals[0], LOGIC_TAP[0] + 0.12)
-            n = devices[1]
-        else:
-            stub(cell, devices[0].terminals[0], LOGIC_TAP[0] + 0.12)
-            n = devices[0]
-        if "gate" in column or name == "clear":
+        stub(cell, n.terminals[-1 if name == "clear" else 0], LOGIC_TAP[0] + 0.12)
+        if "gate" in column:
             drain = p.terminals[-1]
             li(cell, drain.left, drain.bottom, drain.right, n.terminals[-1].top)
 
@@ -885,28 +909,67 @@ def wire_logic(cell, groups):
     def pad(name):
         return logic[name]["gate"]
 
-    start, setter, clear = logic["start"], logic["set"], logic["clear"]
+    clear, setter = logic["clear"], logic["set"]
 
-    # startup from the left edge to XMstart and XMflag_set, and down to XMfilter_start
-    tap_to(cell, pad("start"), t3)
-    gate = setter["n_gates"][0]
-    for x in (pad("start").center().x, gate.center().x):
+    # level: the level trunk onto the keeper's drain, and on li1 to inverter 1
+    drain = clear["p"].terminals[-1]
+    via(cell, LEVEL_X, t1, "li1", "met2")
+    assert drain.left <= LEVEL_X - 0.085 + 1e-6 and LEVEL_X + 0.085 <= drain.right + 1e-6
+    gate = pad("inverter1")
+    li(cell, drain.left, drain.top, drain.right, gate.bottom + 0.185)
+    li(cell, drain.left, gate.bottom + 0.015, gate.right, gate.bottom + 0.185)
+
+    # level_n: the keeper, XMflag_clear, inverter 1 and inverter 2
+    tap_to(cell, clear["p_gate"], t3)
+    xs = [clear["p_gate"].center().x, clear["n_gates"][0].center().x, out("inverter1"),
+          pad("inverter2").center().x]
+    for x in xs:
         mcon(cell, x, t3)
-    segment(cell, 0.3, gate.center().x, t3)
-    via(cell, 0.3, t3, "met1", "met2")
-    vwire(cell, "met2", 0.3, t3 - 0.25, t3 + 0.25, MET2)
-    port(cell, "met2", 0.3, t3, "startup")
-    via(cell, STARTUP_DOWN_X, t3, "met1", "met2")
-    trunk(cell, STARTUP_DOWN_X, STARTUP_CROSS_Y, t3)
+    segment(cell, min(xs), max(xs), t3)
+
+    # armed to XMflag_armed
+    gate = clear["n_gates"][1]
+    tap_to(cell, gate, t4)
+    for x in (gate.center().x, out("arm")):
+        mcon(cell, x, t4)
+    segment(cell, gate.center().x, out("arm"), t4)
+
+    # hit to the right edge
+    x = out("inverter2")
+    mcon(cell, x, t5)
+    segment(cell, x, RIGHT - 0.15, t5)
+    via(cell, RIGHT - 0.15, t5, "met1", "met2")
+    vwire(cell, "met2", RIGHT - 0.15, t5 - 0.25, t5 + 0.25, MET2)
+    port(cell, "met2", RIGHT - 0.15, t5, "hit")
+
+    # startup: from the left edge under the band, up onto XMstart, over to XMflag_set,
+    # and down to XMfilter_start
+    start, gate = pad("start"), setter["n_gates"][0]
+    x = start.center().x
+    li(cell, start.left, t1 - 0.085, start.right, t3 + 0.085)
+    line(cell, 0.3, x, STARTUP_Y)
+    via(cell, 0.3, STARTUP_Y, "met1", "met2")
+    vwire(cell, "met2", 0.3, STARTUP_Y - 0.25, STARTUP_Y + 0.25, MET2)
+    port(cell, "met2", 0.3, STARTUP_Y, "startup")
+    via(cell, x, STARTUP_Y, "met1", "met2")
+    trunk(cell, x, STARTUP_Y, t1)
+    via(cell, x, t1, "li1", "met2")
+    for x in (start.center().x, gate.center().x):
+        mcon(cell, x, t3)
+    segment(cell, start.center().x, gate.center().x, t3)
+    via(cell, STARTUP_DOWN_X, STARTUP_Y, "met1", "met2")
+    trunk(cell, STARTUP_DOWN_X, STARTUP_CROSS_Y, STARTUP_Y)
     via(cell, STARTUP_DOWN_X, STARTUP_CROSS_Y, "met1", "met2")
     line(cell, STARTUP_DOWN_X, STARTUP_X, STARTUP_CROSS_Y)
     via(cell, STARTUP_X, STARTUP_CROSS_Y, "met1", "met2")
     trunk(cell, STARTUP_X, STARTUP_UB_Y, STARTUP_CROSS_Y)
 
     # startup_n to XMarm_clear
-    mcon(cell, out("start"), t2)
-    mcon(cell, setter["p_gate"].center().x, t2)
-    segment(cell, out("start"), setter["p_gate"].center().x, t2)
+    gate = setter["p_gate"]
+    tap_to(cell, gate, t1)
+    for x in (out("start"), gate.center().x):
+        mcon(cell, x, t1)
+    segment(cell, out("start"), gate.center().x, t1)
 
     # armed_n: XMarm_clear's drain, the arm inverter, and XMarm_leak from below
     arm_drain = setter["p"].terminals[-1].center().x
@@ -921,13 +984,7 @@ def wire_logic(cell, groups):
     via(cell, ARMED_N_X, ARMED_N_Y, "met1", "met2")
     trunk(cell, ARMED_N_X, ARMED_N_Y, t1)
     via(cell, ARMED_N_X, t1, "met1", "met2")
-
-    # armed to XMflag_armed
-    gate = clear["n_gates"][1]
-    tap_to(cell, gate, t4)
-    mcon(cell, out("arm"), t4)
-    mcon(cell, gate.center().x, t4)
-    segment(cell, out("arm"), gate.center().x, t4)
+    assert arm_drain < ARMED_N_X < pad("arm").center().x
 
     # flag_n: latch output, XMflag_set's drain, the flag inverter and the precharge buffer
     drain = setter["n"][0].terminals[-1]
@@ -947,71 +1004,40 @@ def wire_logic(cell, groups):
         mcon(cell, x, t2)
     segment(cell, min(xs), max(xs), t2)
 
-    # level_n: inverter 1 to inverter 2, the keeper and XMflag_clear
-    gate = clear["n_gates"][0]
-    tap_to(cell, clear["p_gate"], t3)
-    xs = [gate.center().x, clear["p_gate"].center().x, out("inverter1"), pad("inverter2").center().x]
-    for x in xs:
-        mcon(cell, x, t3)
-    segment(cell, min(xs), max(xs), t3)
 
-    # level: the keeper and XMlevel_n to inverter 1 on li1, and out to the level trunk
-    drain = clear["p"].terminals[-1]
-    gate = pad("inverter1")
-    li(cell, drain.left, gate.bottom + 0.015, gate.right, gate.bottom + 0.185)
-    x = clear["n"][1].terminals[-1].center().x
-    mcon(cell, x, t5)
-    segment(cell, LEVEL_X, x, t5)
-    via(cell, LEVEL_X, t5, "met1", "met2")
-
-    # drive to XMlevel_n, up from the drive line
-    gate = clear["n_gates"][2]
-    via(cell, gate.center().x, t4, "li1", "met2")
-    via(cell, gate.center().x, DRIVE_OFF_Y, "met1", "met2")
-    trunk(cell, gate.center().x, DRIVE_OFF_Y, t4)
-    return gate.center().x
-
-
-def wire_exits(cell, groups, drive_x):
-    """precharge, precharge_n, drive and hit between the logic band and the rest."""
+def wire_exits(cell, groups):
+    """precharge and precharge_n from the logic band down to the switches and the limiter."""
     logic = groups["logic"]
-    t1 = TRACKS[0]
+    t1, t4 = TRACKS[0], TRACKS[3]
 
-    # precharge and precharge_n down to the switches and over to the slew limiter
-    for name, x, left, y, bottom in (("hold", PRECHARGE_TRUNK_X, PRECHARGE_X, PRECHARGE_LT_Y, PRECHARGE_UB_Y),
-                                     ("hold_n", PRECHARGE_N_TRUNK_X, None, PRECHARGE_N_LT_Y,
-                                      PRECHARGE_N_UB_Y)):
-        assert abs(logic[name]["p"].terminals[-1].center().x - x) < 0.01
-        via(cell, x, t1, "li1", "met2")
-        trunk(cell, x, bottom, t1)
-        via(cell, x, y, "met1", "met2")
-        if left is not None:
-            line(cell, left, x, y)
-            via(cell, left, y, "met1", "met2")
-            trunk(cell, left, PRECHARGE_Y, y)
+    # precharge straight down from the buffer's drain
+    x = logic["hold"]["p"].terminals[-1].center().x
+    assert abs(x - PRECHARGE_TRUNK_X) < 0.01
+    via(cell, x, t1, "li1", "met2")
+    trunk(cell, x, PRECHARGE_UB_Y, t1)
+    via(cell, x, PRECHARGE_LT_Y, "met1", "met2")
+    line(cell, PRECHARGE_X, x, PRECHARGE_LT_Y)
+    via(cell, PRECHARGE_X, PRECHARGE_LT_Y, "met1", "met2")
+    trunk(cell, PRECHARGE_X, PRECHARGE_Y, PRECHARGE_LT_Y)
+
+    # precharge_n over to a free column, then down
+    x = logic["hold_n"]["p"].terminals[-1].center().x
+    mcon(cell, x, t4)
+    segment(cell, PRECHARGE_N_TRUNK_X, x, t4)
+    via(cell, PRECHARGE_N_TRUNK_X, t4, "met1", "met2")
+    trunk(cell, PRECHARGE_N_TRUNK_X, PRECHARGE_N_UB_Y, t4)
+    via(cell, PRECHARGE_N_TRUNK_X, PRECHARGE_N_LT_Y, "met1", "met2")
     hold, hold_gate = groups["limit_mirror"][1]
     tap_to(cell, hold_gate, PRECHARGE_N_LT_Y)
     mcon(cell, hold_gate.center().x, PRECHARGE_N_LT_Y)
     line(cell, hold_gate.center().x, PRECHARGE_N_TRUNK_X, PRECHARGE_N_LT_Y)
-
-    # drive line on to the logic
-    line(cell, groups["hysteresis_off"][0].terminals[0].center().x, drive_x, DRIVE_OFF_Y)
-
-    # hit to the right edge
-    t4 = TRACKS[3]
-    x = logic["inverter2"]["p"].terminals[-1].center().x
-    mcon(cell, x, t4)
-    segment(cell, x, RIGHT - 0.15, t4)
-    via(cell, RIGHT - 0.15, t4, "met1", "met2")
-    vwire(cell, "met2", RIGHT - 0.15, t4 - 0.25, t4 + 0.25, MET2)
-    port(cell, "met2", RIGHT - 0.15, t4, "hit")
 
     # pbias, which the comparator does not use
     vwire(cell, "met2", 0.3, PBIAS_Y - 0.25, PBIAS_Y + 0.25, MET2)
     port(cell, "met2", 0.3, PBIAS_Y, "pbias")
 
 
-def draw_capacitors(cell, drive_x):
+def draw_capacitors(cell):
     """XCbaseline over the leaf and XCdrive above it, both on one vssa bottom plate."""
     top, bottom = mim(cell, *BASELINE)
     drive_top, drive_bottom = mim(cell, *DRIVE_CAP)
@@ -1028,11 +1054,11 @@ def draw_capacitors(cell, drive_x):
     via(cell, x, y, "met1", "met4")
     line(cell, x, VOUT_X, y)
 
-    # drive from XCdrive's top plate out to its right, onto the drive trunk
+    # drive from XCdrive's top plate out to its left, onto the drive trunk
     x, y = DRIVE_EXIT
-    rect(cell, "met4", drive_top.right - 0.5, y - 0.25, x + 0.25, y + 0.25)
+    rect(cell, "met4", x - 0.25, y - 0.25, drive_top.left + 0.5, y + 0.25)
     via(cell, x, y, "met2", "met4")
-    hwire(cell, "met2", drive_x - 0.15, x, y, MET2)
+    rect(cell, "met2", x - 0.185, y - 0.185, DRIVE_X + 0.15, y + 0.185)
 
 
 def draw_supplies(cell, groups):
@@ -1099,9 +1125,9 @@ def draw_comparator(layout):
     groups["hysteresis_x"] = wire_stage2(cell, groups)
     wire_pmos(cell, groups)
     wire_supplies(cell, groups)
-    drive_x = wire_logic(cell, groups)
-    wire_exits(cell, groups, drive_x)
-    draw_capacitors(cell, drive_x)
+    wire_logic(cell, groups)
+    wire_exits(cell, groups)
+    draw_capacitors(cell)
     merge_npc(cell)
     return cell
 
