@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 from devices import (CONTACT, DBU, LI_ENCLOSURE, NPC_ENCLOSURE, band_contact, diode, hwire, label, mim, mos,
-                     rect, side_contact, snap, split_row, tap, tied_row, turned, unit_row, via, vwire)
+                     rect, side_contact, split_row, tap, tied_row, turned, unit_row, via, vwire)
 
 MET1 = 0.29
 MET2 = 0.3
@@ -99,7 +99,6 @@ STAGE_TAP_X = 12.0
 MIRROR_TAP_X = 21.9
 SOURCE_TAP_X = 23.75
 HOLD_IN_X = 3.2
-PRECHARGE_N_X = 3.75
 PRECHARGE_X = 4.3
 DRIVE_X = 5.8
 

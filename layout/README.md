@@ -9,8 +9,11 @@ functions of `devices.py` and wires them with rectangles whose coordinates are w
 Matched devices are drawn as unit rows. A unit is a vertical diffusion w wide, crossed by a horizontal
 gate band l tall that all units of the row share. Every gap between two units is the same width and holds
 the gate contacts, so each unit has the same neighbours. A dummy at each end of a row has its gate, source
-and drain tied together on li1, and LVS drops it once the tie reaches a rail. A common-centroid group is
-one row in symmetric order: the bias mirror is four XMn2 units, XMn1, four XMn2 units.
+and drain tied together on li1, and LVS drops it once the tie reaches a rail. A dummy may instead share the
+row's gate band, with its source and drain tied to the band: LVS drops any transistor whose gate, source
+and drain are on one net, so such a row needs no contacts in its gaps and packs at the diffusion spacing.
+A common-centroid group is one row in symmetric order: the bias mirror is four XMn2 units, XMn1, four
+XMn2 units. A row can be drawn turned by 90 degrees, so that its units stack upwards in a column.
 
 Wiring follows one plan in every leaf. Terminals are li1 strips, li1 stubs run to met1 buses that run
 across, and met2 trunks run up. met3 and met4 belong to the MIM capacitors, which lie over the devices.
@@ -22,11 +25,15 @@ Every length is in um and every point is snapped to the 5 nm grid.
 
 | Function | Draws | Origin, orientation and terminals |
 |---|---|---|
-| `mos(cell, kind, x, y, w, l, gates=1, contacts=None, orient="R0")` | `nfet` or `pfet` with `gates` gates in series on one diffusion, its implant, and its n-well for a `pfet` | (x, y) is the lower left of the diffusion after `orient` (R0, R90, R180, R270, MX, MY). At R0 the gates are vertical poly bars and w runs up. Each diffusion region is 0.29 um long. A region whose `contacts` entry is true gets a li1 strip as tall as w, and `Mos.terminals` lists them in order (left to right at R0, bottom to top at R90). `Mos.gates` are the poly bars, 0.13 um past the diffusion, for the caller to join. |
+| `mos(cell, kind, x, y, w, l, gates=1, contacts=None, orient="R0", lengths=None)` | `nfet` or `pfet` with `gates` gates in series on one diffusion, its implant, and its n-well for a `pfet` | (x, y) is the lower left of the diffusion after `orient` (R0, R90, R180, R270, MX, MY). At R0 the gates are vertical poly bars and w runs up. Each diffusion region is 0.29 um long. A region whose `contacts` entry is true gets a li1 strip as tall as w, and `Mos.terminals` lists them in order (left to right at R0, bottom to top at R90). `Mos.gates` are the poly bars, 0.13 um past the diffusion, for the caller to join. With `lengths`, each gate has its own length (a chain of transistors in series). |
 | `gate_head(cell, device, side=1)` | Poly bar joining every gate of an R0 device above it (side 1) or below it (-1), with a licon beyond each outer gate | Returns the two li1 pads. Source and drain strips may cross the bar on li1 between the pads. |
-| `unit_row(cell, kind, x, y, w, l, units, gates=1, contacts=None, dummies=False, strip=True)` | Units at R90 side by side under shared gate bands | (x, y) is the lower left of the first diffusion, a dummy's if there are dummies. Gaps are 0.55 um (nfet) or 0.64 um (pfet). `Row.units[i].terminals` run bottom to top, `Row.gate_contacts` are the li1 columns in the gaps, `Row.gate` is a met1 strip at the middle band's centre, and `Row.dummies` are the li1 ties of the dummies. |
+| `unit_row(cell, kind, x, y, w, l, units, gates=1, contacts=None, dummies=False, strip=True, gap=None, gap_contacts=True)` | Units at R90 side by side under shared gate bands | (x, y) is the lower left of the first diffusion, a dummy's if there are dummies. Gaps are 0.55 um (nfet) or 0.64 um (pfet). `Row.units[i].terminals` run bottom to top, `Row.gate_contacts` are the li1 columns in the gaps, `Row.gate` is a met1 strip at the middle band's centre, and `Row.dummies` are the li1 ties of the dummies. With `gap_contacts=False` the gaps stay empty down to the diffusion spacing (`gap=0.27`), and the caller contacts the band at an end with `side_contact`. |
+| `tied_row(cell, kind, x, y, w, l, units, gap=0.27)` | Units at R90 at narrow gaps, with a dummy at each end on the gate band | (x, y) is the lower left of the first dummy. Each dummy's source and drain are tied to a band contact beyond it, so the dummy sits on the gate net and LVS drops it. Returns a `Row` of the inner units whose `gate_contacts` are the two ties. Use it where the gate net can take the dummies' junctions (a bias line), not on a fast node. |
+| `split_row(cell, kind, x, y, w, l, order, dummies=True)` | Units at R90, one for each letter of `order` (for example `"ABBA"`), one gate net a letter | Neighbours of one letter share their band and a contact in the gap between them. A single unit between other letters must stand at an end, with its contact beside the dummy. Every gap is 0.755 um (nfet) or 0.8 um (pfet), wide enough for that contact next to a dummy's own gate. `SplitRow.contacts` gives each letter's contact columns. |
+| `turned(cell, orient, x, y, draw)` | A group drawn by `draw(scratch)` in a scratch cell and copied in turned by `orient` | The lower left of the group's diffusion lands on (x, y). Returns what `draw` returned with every box moved, so the wiring can use it as usual. At R270 a row's first unit is at the top and its first terminal on the left. |
+| `band_contact(cell, band, left, right)` | Column of licons on a horizontal gate band between two x | Returns the li1. |
 | `diode(cell, row, index, terminal)` | li1 from a unit's terminal strip to the gate contact in the gap at its right (at its left for the last unit) | |
-| `side_contact(cell, kind, band, edge, side)` | Poly licons on a horizontal gate band beside the diffusion edge at x = edge, outward by `side` (-1 or +1) | Returns the li1 column. |
+| `side_contact(cell, kind, band, edge, side)` | Poly licons on a horizontal gate band beside the diffusion edge at x = edge, outward by `side` (-1 or +1) | Returns the li1 column. A band under 0.27 um (l = 0.15 or 0.25) gets a wider poly pad beside the diffusion to enclose its licon. |
 | `poly_contact(cell, x1, y1, x2, y2)` | Poly box with licons, npc and li1 | Returns the li1. |
 | `tap(cell, kind, x1, y1, x2, y2)` | Substrate tap (`"substrate"`, p+) or well tap (`"well"`, n+ in its own n-well), contacted along its length | Returns the li1, 0.12 um inside the tap across it. |
 | `via(cell, x, y, bottom, top)` | Stack of single cuts centred on (x, y) from `bottom` to `top` (li1, met1, met2, met3, met4), with a pad on each metal | From li1 the pad only covers the mcon, so the stack must land on li1 that is drawn anyway. |
@@ -53,6 +60,64 @@ These are the rules that failed while the bias leaf was drawn, and the ones that
 | met3 not of the bottom plate to capm | 1.34 um (Magic), 1.2 um to the plate (KLayout) | The top plate's way down is placed 1.4 um outside the capm |
 | capm enclosure of via3 | 0.14 um | The via3 array starts 0.3 um inside |
 | res_high_po licon | 0.19 by 2.0 um | One slotted licon a head, 2.08 um of poly beyond the body |
+| Separate PMOS groups | nwell.2a, nwell.1 | Draw one n-well over every PMOS group of the leaf, with its well taps |
+| npc of neighbouring gate pads (npc.2) | 0.27 um | Gate pads of a logic column closer than that: join their npc, keeping it 0.09 um from diffusion licons (licon.4) |
+| Joined MIM bottom plates (capm.2b) | 1.2 um | Two MIMs on one vssa plate closer than 1.48 um: the met3 between them must also cover about 1.1 um beyond the smaller plate's corners |
+| A source that reaches its net only through the substrate | LVS refuses it | Every substrate and well tap row needs a metal path to its rail |
+| Pads of a via stack | | A met2 pad beside another net's trunk shorts them; DRC sees one shape, only LVS finds it |
+
+## Wire load on fast nodes
+
+In the comparator, the level shifter's output (`level`) and stage 2's output (`drive`) are driven by a
+few hundred nA, and stage 1's nodes (`decision`, `load`) carry the threshold's overdrive current. A few
+fF of wire on any of them show directly in the firing delay and the time-walk, so keep the devices on
+such a node next to each other and route them first. Magic reports the wire load as coupling
+capacitors in `build/extracted/LEAF.spice`, which you can total by net.
+
+Magic also gives a transistor whose source and drain are on one net (a MOS capacitor, or a dummy tied to
+its gate net) the whole net's junction area and perimeter on its source, while the other transistors on
+the net keep their own, so that net's junction is counted twice in the extracted netlist. Keep dummies on
+a rail where the gate net is a fast node.
+
+## Comparator leaf
+
+The comparator is 28.3 by 32.4 um (915 um2, bounding box with the implants). The stage 1 tail (XMtail1 to
+8 under XMlocal_sink), the stage 1 pair (XMinput and XMbaseline as ABBA units of w = 2) and the filter
+pair stand as turned columns at the lower left, the filter bias units in two rows at the lower right.
+Stage 2 and the stage 1 mirror sit above the columns, with the local PMOS row and the logic band above
+them. The filter mirror and the six l = 20 sources stand at the right. XCbaseline lies over x 5.9 to
+27.9 um, y 0.5 to 23.5 um, with vbl leaving on met4 to the left of the stage 1 pair, and XCdrive over the
+local PMOS row. Every port is on met2 at an edge, except the met1 rails.
+
+| Port | Edge, metal | Position (um) |
+|---|---|---|
+| `vout` | top, met2 | x = 6.42 |
+| `sum` | bottom, met2 | x = 3.0 |
+| `hit` | right, met2 | y = 31.24 |
+| `nbias`, `vref`, `pbias`, `startup` | left, met2 | y = 0.775, 16.1, 24.5, 27.2 |
+| `vssa` | bottom rail, met1 (also the logic tap's rail at the top) | y = 0.205 |
+| `vdda` | met1 rail under the logic band | y = 28.335 |
+
+`pbias` is a port of the schematic that no device uses, so its pin is a short met2 stub.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules (`signoff run CONFIG --only drc,lvs,pex -j 2`) | 0 errors |
+| LVS (`signoff extract CONFIG comparator`) | match, 105 transistors and 2 MIMs, sizes within 1 % |
+| Bounding box | 28.3 by 32.4 um, 915 um2 |
+
+The extracted comparator is slower than its schematic. With the comparator's `layout` key in a scratch
+copy of `signoff/punzel.toml`, a scratch bench fired the channel at code 10 (the schematic's other leaves
+around the extracted comparator):
+
+| Firing delay at code 10 | Schematic | Extracted |
+|---|---|---|
+| tt, 1700 / 6000 / 20000 e | 28.9 / 19.9 / 17.6 ns | 43.1 / 28.4 / 25.1 ns |
+| ss_cold, 1700 / 6000 / 20000 e | 43.0 / 26.4 / 23.4 ns | 91.7 / 37.8 / 33.7 ns |
+
+The timewalk bench gives 37.1 ns at ss_cold (schematic 21.7 ns) and 21.6 ns at tt (schematic 16.1 ns),
+and the hit bench 9 counts at tt (schematic 8). The remaining wire load is on `decision`, `load` and
+`vout`, which run 9 to 29 um between the stage 1 column and stage 2.
 
 ## Checking a leaf
 
