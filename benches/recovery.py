@@ -111,6 +111,7 @@ def main():
         difference = columns["vout"] - columns["vbl"]
         rest = rest_value(time, difference, START)
         undershoot = departure(time, difference, rest, second, second + SPAN)
+        alone = departure(time, columns["vout"], rest_value(time, columns["vout"], START), second, second + SPAN)
         shift = float(np.interp(second, time, columns["vbl"])) - rest_value(time, columns["vbl"], START)
 
         # Replay the same large hit, with the small hit 1 us after its end
@@ -142,6 +143,7 @@ def main():
     print(figure("small_pulses", small))
     print(figure("undershoot_mv", undershoot * 1e3))
     print(figure("undershoot_e", undershoot / gain))
+    print(figure("vout_departure_e", alone / gain))
     print(figure("baseline_shift_e", shift / gain))
     print(figure("pileup_mv", pileup * 1e3))
     print(figure("pileup_last_step_mv", settling * 1e3))
