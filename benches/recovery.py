@@ -41,7 +41,7 @@ def deck_text(header, netlist):
     points = ["0 0"]
     for index in range(TRAIN):
         moment = START + index / RATE
-        points += [f"{moment:.6g} 0", f"{moment + 0.5e-9:.6g} {{train_charge*1.602e-19/1n}}", f"{moment + 2e-9:.6g} 0"]
+        points += [f"{moment:.12g} 0", f"{moment + 0.5e-9:.12g} {{train_charge*1.602e-19/1n}}", f"{moment + 2e-9:.12g} 0"]
     lines += ["* train of hits, each the sensor's triangle", f"Itrain in 0 pwl({' '.join(points)})"]
     return "\n".join(lines + [".end", ""])
 

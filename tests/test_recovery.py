@@ -142,3 +142,17 @@ def test_mean_shift_over_a_window():
     time, value = shifted([(4e-6, 3e-3)])
     assert mean_shift(time, value, 2e-3, 2e-6, 6e-6) == pytest.approx(0.5e-3, rel=0.02)
 
+
+
+def test_every_hit_of_the_train_keeps_the_sensor_triangle():
+    from benches.recovery import RATE, START, TRAIN, deck_text
+
+    line = next(each for each in deck_text("header", "netlist").splitlines() if each.startswith("Itrain"))
+    numbers = line[line.index("(") + 1:line.rindex(")")].split()
+    times = [float(word) for word in numbers[2::2]]
+    assert len(times) == 3 * TRAIN
+    for index in range(TRAIN):
+        start, peak, end = times[3 * index:3 * index + 3]
+        assert start == pytest.approx(START + index / RATE, abs=1e-12)
+        assert peak - start == pytest.approx(0.5e-9, abs=1e-12)
+        assert end - start == pytest.approx(2e-9, abs=1e-12)
