@@ -44,9 +44,9 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/devices.py
 	$(PYTHON_EXE) layout/$*.py $@
 
-# Layout plot for the datasheet, the bias leaf without its resistor tail
+# Layout plot for the datasheet
 layout-plot: layout
-	$(PYTHON_EXE) doc/layout_plot.py build/layout/bias.gds doc/bias_layout.png -0.5,-0.5,25,24.5
+	$(PYTHON_EXE) doc/layout_plot.py build/layout/bias.gds doc/bias_layout.png -0.5,-0.5,25.5,35.5
 
 # Range setting and code map of the nominal channel at each process, written into benches/
 # Run it again after any change that moves the threshold. It takes about 12 minutes on two cores, and

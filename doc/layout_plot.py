@@ -26,8 +26,9 @@ def main(gds, png, window):
         view.set_layer_properties(layers, properties)
         layers.next()
     view.set_config("background-color", "#ffffff")
-    view.zoom_box(db.DBox(*window))
-    view.save_image(png, 900, 900)
+    box = db.DBox(*window)
+    view.zoom_box(box)
+    view.save_image(png, 700, round(700 * box.height() / box.width()))
     print(f"wrote {png}")
 
 

@@ -415,39 +415,59 @@ def mim(cell, x, y, w, l, margin=0.2):
     return top, bottom
 
 
-def res_high_po_bars(cell, x, y, w, l, count, pitch):
-    """Bars of res_high_po side by side from x, with their implants and rpm merged."""
-    heads = [res_high_po(cell, x + i * pitch, y, w, l) for i in range(count)]
-    right = x + (count - 1) * pitch + w
+def res_high_po_bars(cell, x, y, w, l, count, pitch, horizontal=False):
+    """Bars of res_high_po side by side from (x, y), with their implants and rpm merged.
+
+    Vertical bars step to the right, horizontal bars step up.
+    """
+    step = (0, pitch) if horizontal else (pitch, 0)
+    heads = [res_high_po(cell, x + i * step[0], y + i * step[1], w, l, horizontal) for i in range(count)]
+    across = (count - 1) * pitch + w
     length = l + 2 * RESISTOR_HEAD
-    rect(cell, "psdm", x - 0.11, y - 0.11, right + 0.11, y + length + 0.11)
-    rect(cell, "npc", x - 0.095, y - 0.095, right + 0.095, y + length + 0.095)
+    for name, grow in (("psdm", 0.11), ("npc", 0.095)):
+        if horizontal:
+            rect(cell, name, x - grow, y - grow, x + length + grow, y + across + grow)
+        else:
+            rect(cell, name, x - grow, y - grow, x + across + grow, y + length + grow)
     return heads
 
 
-def res_high_po(cell, x, y, w, l):
-    """Vertical res_high_po bar of body w by l um, lower left of the poly at (x, y).
+def res_high_po(cell, x, y, w, l, horizontal=False):
+    """res_high_po bar of body w by l um, lower left of the poly at (x, y).
 
-    Magic reports the body as l, from the resistor marker. Returns the met1 pads of
-    the two heads, bottom first.
+    The bar runs up, or to the right if `horizontal`. Magic reports the body as l,
+    from the resistor marker. Returns the met1 pads of the two heads, bottom or left first.
     """
     if abs(w - 0.35) > 1e-6:
         raise ValueError("only the 0.35 um res_high_po is drawn")
     length = l + 2 * RESISTOR_HEAD
-    rect(cell, "poly", x, y, x + w, y + length)
-    rect(cell, "polyres", x, y + RESISTOR_HEAD, x + w, y + RESISTOR_HEAD + l)
-    rect(cell, "psdm", x - 0.11, y - 0.11, x + w + 0.11, y + length + 0.11)
-    rect(cell, "npc", x - 0.095, y - 0.095, x + w + 0.095, y + length + 0.095)
-    rect(cell, "rpm", x + w / 2 - 0.635, y - 0.2, x + w / 2 + 0.635, y + length + 0.2)
+
+    def box(name, across1, along1, across2, along2):
+        if horizontal:
+            return rect(cell, name, x + along1, y + across1, x + along2, y + across2)
+        return rect(cell, name, x + across1, y + along1, x + across2, y + along2)
+
+    box("poly", 0, 0, w, length)
+    box("polyres", 0, RESISTOR_HEAD, w, RESISTOR_HEAD + l)
+    box("psdm", -0.11, -0.11, w + 0.11, length + 0.11)
+    box("npc", -0.095, -0.095, w + 0.095, length + 0.095)
+    box("rpm", w / 2 - 0.635, -0.2, w / 2 + 0.635, length + 0.2)
+    if horizontal:
+        return [resistor_head(cell, y, x, 1, True), resistor_head(cell, y, x + length, -1, True)]
     return [resistor_head(cell, x, y, 1), resistor_head(cell, x, y + length, -1)]
 
 
-def resistor_head(cell, x, end, inward):
-    """Licon, li1, mcons and met1 of a 0.35 um bar's head; the poly ends at `end`."""
+def resistor_head(cell, across, end, inward, horizontal=False):
+    """Licon, li1, mcons and met1 of a 0.35 um bar's head; the poly ends at `end`.
+
+    `across` is the bar's left edge, or its bottom edge for a horizontal bar.
+    """
 
     def draw(name, left, right, near, far):
         low, high = sorted((end + inward * near, end + inward * far))
-        return rect(cell, name, x + left, low, x + right, high)
+        if horizontal:
+            return rect(cell, name, low, across + left, high, across + right)
+        return rect(cell, name, across + left, low, across + right, high)
 
     draw("licon", 0.08, 0.27, 0.08, 2.08)
     draw("li1", 0, 0.35, 0, 2.16)
