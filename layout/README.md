@@ -69,6 +69,9 @@ These are the rules that failed while the bias leaf was drawn, and the ones that
 | `bias` | 24.98 by 35.0 um | 874 um2 | `vssa` and `vdda` on met1 rails (bottom of the devices and top), `startup`, `nbias`, `ith`, `vref`, `pbias` on met2 at the right edge (y = 19.9, 21.3, 24.3, 25.3, 30.99 um), `range0` and `range1` on met2 at the bottom edge (x = 1.14, 2.54 um) |
 | `tdac` | 32.5 by 27.8 um | 904 um2 | `vssa` on the met1 rail under the array, `out` on met2 at the top edge (x = 27.4 um), `b4 b3 b0 b1 b2 range0 iref range1` on met2 at the bottom edge (x = 0.825, 5.625, 8.64, 9.94, 11.24, 14.72, 16.02, 17.32 um) |
 
+Both leaves pass the KLayout deck and Magic's full rules with no error, and LVS matches them with sizes
+within 1 % (46 devices in `bias`, 44 in `tdac`).
+
 The bias leaf holds its resistor as a block of sixteen horizontal bars under the devices, with XR1 at the
 top next to the mirror's degen bus and XR16 at the bottom, both leaving at the right end. The 1 pF MIM
 lies over the devices. The threshold ladder is one diffusion of six gates, with the two level shorts
@@ -103,5 +106,8 @@ compare them on their spread and not sample by sample.
 | `tdac`, `dac` span, 5 mismatch samples | tt / ss_cold | 654.8 to 670.3 / 643.9 to 662.0 nA | 656.6 to 680.5 / 646.0 to 673.9 nA |
 | `tdac`, `dac` worst DNL of 5 samples | tt / ss_cold | 0.128 / 0.152 LSB | 0.177 / 0.209 LSB |
 | `bias`, `startup` unit current | tt / ss_cold / ff_hot | 254.3 / 190.2 / 330.6 nA | 254.3 / 190.2 / 330.6 nA |
-| `bias`, `startup` settling, slowest ramp | tt / ss_cold / ff_hot | 2.48 / 18.79 / 2.00 us | 2.63 / 18.85 / 2.13 us |
+| `bias`, `startup` settling, the later of the two ramps | tt / ss_cold / ff_hot | 2.48 / 18.79 / 2.00 us | 2.63 / 18.85 / 2.13 us |
 | `bias` and `tdac`, `power` | tt / ss_cold / ff_hot | 9.079 / 6.674 / 11.97 uA | 9.079 / 6.674 / 11.97 uA |
+| `bias` and `tdac`, `threshold` at codes 0 / 16 / 31, bisected to 10 e | tt | 318 / 1452 / 2495 e | 326 / 1452 / 2503 e |
+
+The channel's other blocks were schematics in these runs, and the threshold bench ran at tt alone.
