@@ -11,3 +11,5 @@ The schematic has four `res_high_po` bars of w=0.35 l=84 in series, and with its
 ## Fix
 
 Not fixed in the layout. The resistor must be split in the schematic and in the layout together, into shorter bars in series with the same total of 336 um. Sixteen bars of 21 um, for example, make a block 11.2 um wide and 25.2 um tall at the present 0.7 um pitch, which stands beside the devices within the leaf's height.
+
+The schematic now has sixteen bars of w=0.35 l=20.25 in series (324 um, with the heads' resistance taken into the length). The layout draws them as horizontal bars at a 0.65 um pitch, a block 24.8 um wide and 11 um tall under the devices, and the leaf is 24.98 by 35.0 um (874 um2). It passes both DRC decks and LVS, and its extracted netlist gives the schematic's unit current at tt, ss_cold and ff_hot.
