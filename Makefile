@@ -8,7 +8,7 @@ RTL := rtl/tot_counter_cosim.sv rtl/tot_counter.sv
 LAYOUT_CELLS := bias comparator tdac
 NGSPICE_SCRIPTS := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../share/ngspice/scripts/src
 
-.PHONY: all hit test pytest signoff plots range-table layout layout-plot clean
+.PHONY: all hit test pytest signoff plots range-table crossings layout layout-plot clean
 
 all: $(COSIM) $(VENV)/done
 
@@ -54,6 +54,11 @@ layout-plot: layout
 range-table: all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/range_table.toml range_table --samples 0 -j 2 --out build/range_table
 	PYTHONPATH=. $(VENV)/bin/python benches/range_table.py write build/range_table/spec/range_table
+
+# Blocks at the crossings of the ranges, outside CI; failures are recorded too
+crossings: all
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run crossings/crossings.toml -j 4
+	$(VENV)/bin/python doc/crossings.py build/signoff/crossings
 
 # Tests
 pytest: all
