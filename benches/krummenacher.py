@@ -16,7 +16,7 @@ CELL, DRAIN, GATE, NODE = "csa", "sense_vout_load", "vout", "loop_input"
 
 def deck_text(header, netlist):
     lines = ["* Krummenacher DC loop gain", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / name}"' for name in ("spice/channel.spice", "benches/sensor.spice", "benches/channel_supply.spice")]
+    lines += [f'.include "{ROOT / name}"' for name in ("benches/sensor.spice", "benches/channel_supply.spice")]
     lines += [
         "Xsensor in sensor",
         "Xchannel in hit iref b0 b1 b2 b3 b4 range0 range1 vdda 0 channel",

@@ -69,7 +69,7 @@ def deck(header, cells, loop):
     return "\n".join([
         f"* {loop.capitalize()} loop by double injection",
         f'.include "{header}"', f'.include "{cells}"',
-        *(f'.include "{ROOT / name}"' for name in ("spice/channel.spice", "benches/sensor.spice", "benches/channel_supply.spice")),
+        *(f'.include "{ROOT / name}"' for name in ("benches/sensor.spice", "benches/channel_supply.spice")),
         "Xsensor in sensor",
         "Xchannel in hit iref b0 b1 b2 b3 b4 range0 range1 vdda 0 channel",
         "Chit hit 0 5f",

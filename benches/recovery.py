@@ -36,7 +36,7 @@ VECTORS = ("hit", "vout", "vbl", "vdda")
 
 def deck_text(header, netlist):
     lines = ["* Recovery trials", f'.include "{header}"', f'.include "{netlist}"']
-    names = ("spice/channel.spice", "benches/sensor.spice", "benches/channel_supply.spice", "benches/trial.spice", "benches/recovery.spice")
+    names = ("benches/sensor.spice", "benches/channel_supply.spice", "benches/trial.spice", "benches/recovery.spice")
     lines += [f'.include "{ROOT / name}"' for name in names]
     points = ["0 0"]
     for index in range(TRAIN):

@@ -26,7 +26,7 @@ SIGNAL = "@i.xsensor.isignal[pwl]"
 
 def deck_text(header, netlist):
     lines = ["* Channel trials", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / name}"' for name in ("spice/channel.spice", "benches/sensor.spice", "benches/channel_supply.spice", "benches/trial.spice")]
+    lines += [f'.include "{ROOT / name}"' for name in ("benches/sensor.spice", "benches/channel_supply.spice", "benches/trial.spice")]
     return "\n".join(lines + [".end", ""])
 
 
