@@ -9,6 +9,7 @@ from .edges import firing_time
 from .records import read_table
 from .search import bisect, search
 from .session import Session, signoff_paths
+from .trim import MIDDLE, TARGET
 
 ROOT = Path(__file__).resolve().parent.parent
 START = 300e-9
@@ -33,12 +34,15 @@ def deck_text(header, netlist):
 class Channel:
     """The channel at one sample, with charge, code, leakage, supply, temperature and range setting set for each trial.
 
-    Without a setting, the channel takes the one of its process's nominal channel from the range table.
+    Without a setting, the channel takes the one of its process's nominal channel from the range table, or, where
+    the corner sets the parameter measure_range to 1 (passives that the table's process does not have), the one
+    that it measures as a chip would.
     """
 
     def __init__(self, vdd, temp, folder=None, setting=None):
         header, netlist, run_folder = signoff_paths()
-        if setting is None:
+        measured = setting is None and os.environ.get("SIGNOFF_MEASURE_RANGE", "0") not in ("0", "0.0")
+        if setting is None and not measured:
             if "SIGNOFF_PROCESS" not in os.environ:
                 raise MeasurementError("SIGNOFF_PROCESS is not set, so the range setting is not known: run this bench through signoff")
             setting = nominal.setting(os.environ["SIGNOFF_PROCESS"])
@@ -50,6 +54,16 @@ class Channel:
         self.conditions = {"vdd": vdd, "temp": temp, "setting": setting}
         self.trials = 0
         self.loaded = None
+        if measured:
+            self.conditions["setting"] = self.chosen_setting()
+
+    def chosen_setting(self):
+        """The setting whose threshold at code 16, 27 C and 1.8 V lies nearest the target, as the periphery chooses it."""
+        found = {}
+        for setting in (0, 1, 2, 3):
+            print(f"range setting {setting} at code 16, 27 C and 1.8 V", flush=True)
+            found[setting] = self.threshold(MIDDLE, None, setting=setting, vdd=1.8, temp=27.0)
+        return min(found, key=lambda setting: abs(found[setting] - TARGET))
 
     def fire(self, charge, code, leakage=0.0, vdd=None, temp=None, setting=None, length=LENGTH, step=STEP):
         """Delay from injection to the one rising edge of hit, or None. A misfire raises."""
