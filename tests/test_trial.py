@@ -23,7 +23,7 @@ def channel_with(thresholds):
 
 def test_the_setting_nearest_the_target_is_chosen():
     print("choosing among settings 0 to 3", flush=True)
-    channel, calls = channel_with({0: 2100, 1: 1620, 2: 1380, 3: 1180})
+    channel, calls = channel_with({0: 2100, 1: 1630, 2: 1380, 3: 1180})
     assert channel.chosen_setting() == 2
     assert calls == [(16, setting, 1.8, 27.0) for setting in (0, 1, 2, 3)]
 
