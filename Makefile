@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 VENV := build/venv
 COSIM := build/cosim/tot_counter_cosim.so
 RTL := rtl/tot_counter_cosim.sv rtl/tot_counter.sv
-LAYOUT_CELLS := bias comparator tdac
+LAYOUT_CELLS := bias comparator csa tdac
 NGSPICE_SCRIPTS := $(shell dirname $$(readlink -f $$(command -v ngspice)))/../share/ngspice/scripts/src
 
 .PHONY: all hit test pytest signoff plots range-table layout layout-plot clean

@@ -73,6 +73,9 @@ These are the rules that failed while the bias leaf was drawn, and the ones that
 | Pads of a via stack | | A met2 pad beside another net's trunk shorts them; DRC sees one shape, only LVS finds it |
 | res_high_po bar pitch | 0.65 um passes both decks | The bias resistor's sixteen bars stack 10.1 um tall |
 | LVS drops a dummy only when every terminal is on one net (the bulk apart) | | A dummy under a signal's gate band ties its source and drain to that signal |
+| A cut centred on a 2.5 nm point (ct.1_b) | drawn 0.175 um wide | Snap a cut's centre to the 5 nm grid before drawing it, as the CSA leaf's `via` and `mcon` do |
+| npc of contacts at different heights on neighbouring rows (npc.2, npc.1) | 0.27 um | Closing the gap leaves a diagonal sliver: fill the box around the pieces |
+| A transistor's drain in Magic's netlist | the right-hand region at R0, the upper one at R90 | The loop bench breaks the CSA loop at the devices with gate `in` and drain `fold`, so every finger of XMin has fold on its right |
 
 ## Wire load on fast nodes
 
@@ -81,6 +84,12 @@ few hundred nA, and stage 1's nodes (`decision`, `load`) carry the threshold's o
 fF of wire on any of them show directly in the firing delay and the time-walk, so keep the devices on
 such a node next to each other and route them first. Magic reports the wire load as coupling
 capacitors in `build/extracted/LEAF.spice`, which you can total by net.
+
+Magic charges about 0.08 fF per um of wire to the substrate, whatever the metal and width: a lone 23 um
+line gave 1.77 fF on met4 0.3 um wide and 1.96 fF on met1 0.14 um wide. A long fast net costs its length,
+so shorten it before you move it to a higher metal. Magic also puts 0.39 fF between the plates of a lone
+2 by 2 um MIM, beside the perimeter term that the kit's model already holds (cpmimc, 0.19 fF per um), so
+a small feedback capacitor comes out about 4 % larger than drawn.
 
 Magic also gives a transistor whose source and drain are on one net (a MOS capacitor, or a dummy tied to
 its gate net) the whole net's junction area and perimeter on its source, while the other transistors on
@@ -127,12 +136,83 @@ The timewalk bench gives 37.1 ns at ss_cold (schematic 21.7 ns) and 21.6 ns at t
 and the hit bench 9 counts at tt (schematic 8). The remaining wire load is on `decision`, `load` and
 `vout`, which run 9 to 29 um between the stage 1 column and stage 2.
 
+## Charge amplifier leaf
+
+The CSA is 27.2 by 29.65 um (807 um2, bounding box with the wells). The l = 20 PMOS stand as one block
+of vertical units on the left: the return source and its diode as S1 D1 D2 S2 S3 D3 between dummies on
+`source_gate`, the four restore feed units, and XMcbrep under XMcbtop on one diffusion. XMsource1's drain
+is the block's lower left corner, so `in` reaches it, XMin and XMreturn within 4 um of the left edge. The
+fold source runs along the bottom as eight w = 2 fingers on one diffusion between a dummy gate at each end,
+each fold region serving two fingers, with XMcas at its right end beside the `vout` port. Between the vssa
+rail and the block sit XMin (two fingers under XCf), the pair row and XMlevel above it. The pair row holds
+XMreturn, XMpair1 to 3 and XMbalance in common-centroid order (vref, vout, vout, vout, vref), then
+XMsense_vref and XMsense_vout, between dummies. The right column holds, from the bottom, the nbias row of
+XMtail1 to 4, XMcbsink1 and 2 and XMload1 and 2, the nbias row of the ten sense tail and eight rest units,
+the sense sinks with XMsense_sink in the middle, the restore sink row, a substrate tap, and the PMOS sense
+loads with XMsense_vout_copy in the middle beside XMsense_vref_load and XMsense_vref_copy. Every unit row
+has a dummy at each end except the restore sink row, the restore feed and the XMsense_vref pair.
+
+XCrestore lies over x 4.1 to 26.1 um, y 6.8 to 28.8 um, with `restore_ref` on its met3 bottom plate, so
+that the plate shields `restore` from everything under it. `restore` leaves the top plate on met4 to the
+left of the capm at y = 21.5 um and runs on met1 to its three devices, away from `in` and `vout`.
+`restore_ref` reaches the bottom plate through two met3 tongues beside the capm, one above the feed's end
+and one at the right edge beside the restore sink row. XCf lies over XMin with `in` on its bottom plate.
+`vout` leaves XCf's top plate on a met4 line at y = 3.9 um, which drops to the pair, the sense unit,
+XMload and XMcas and ends on met2 at the right edge.
+
+| Port | Edge, metal | Position (um) |
+|---|---|---|
+| `in` | left, met2 | y = 5.965 |
+| `vout` | right, met2 | y = 2.05 |
+| `pbias`, `vref`, `nbias` | bottom, met2 | x = 7.535, 9.83, 23.95 |
+| `vssa` | met1 rail across the leaf | y = 4.055 |
+| `vdda` | met1 rails at the bottom and top, joined inside | y = 0.205, 29.085 |
+
+met5 is free over the whole leaf. met3 and met4 are free only below y = 3.4 um, apart from the `vout`
+stack at x = 25.5 um, and in the strip left of x = 3.5 um above XCf, apart from the `restore` exit at
+y = 21.5 um. Any met3 you add there must keep 1.34 um from both capm edges.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules (`signoff run CONFIG --only drc,lvs,pex -j 2`) | 0 errors |
+| LVS (`signoff extract CONFIG csa`) | match, 79 transistors and 2 MIMs, sizes within 1 % |
+| Bounding box | 27.2 by 29.65 um, 807 um2 |
+
+The leaf misses the 25 by 28 um aimed at. The eleven w = 0.5 l = 20 PMOS take a block of 12.1 by 20.6 um,
+and the eighteen w = 0.42 l = 8 NMOS of the sense tail and rest stacks a row of 14.5 by 8.6 um, so these
+two groups alone take 375 um2.
+
+The extracted wire load is 3.0 fF on `in` (0.49 fF of it to `vout`), 6.4 fF on `vout` and 6.0 fF on
+`fold`. With the CSA's `layout` key in a scratch copy of `signoff/punzel.toml` and the other leaves as
+schematics, the channel gave:
+
+| Bench, figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| `noise`, ENC | tt / ss_cold / ss_hot | 123.6 / 119.3 / 143.6 e | 128.4 / 123.9 / 147.6 e |
+| `noise`, gain at the decision node | tt / ss_cold / ss_hot | 36.2 / 27.0 / 36.2 uV/e | 33.9 / 25.7 / 34.6 uV/e |
+| `loop`, phase margin | tt / ss_cold | 62.4 / 61.1 deg | 67.4 / 66.2 deg |
+| `loop`, amplifier unity gain | tt / ss_cold | 30.8 / 26.3 MHz | 25.5 / 21.7 MHz |
+| `leakage`, baseline shift at 80 C | tt / ss_cold | 0.675 / 0.673 mV | 0.672 / 0.669 mV |
+| `leakage`, rest offset | tt / ss_cold | -0.60 / -0.78 mV | -0.58 / -0.75 mV |
+| `hit`, ToT counts | tt / ss_cold | 8 / 10 | 8 / 11 |
+| `timewalk`, walk | tt / ss_cold | 17.0 / 24.8 ns | 19.5 / 35.5 ns |
+| `timewalk`, code and threshold at 27 C | tt / ss_cold | 17, 1514 e / 16, 1475 e | 16, 1525 e / 16, 1531 e |
+| `recovery`, pulses of the small hit after a large one | tt / ss_cold | 1 / 1 | 1 / 1 |
+| `recovery`, undershoot | tt / ss_cold | 20.9 / 24.0 e | 20.1 / 25.3 e |
+| `recovery`, baseline pile-up | tt / ss_cold | 0.384 / 0.429 mV | 0.395 / 0.423 mV |
+
+The gain falls by 5 % mostly through the 0.49 fF between `in` and `vout`, which raises every trim code's
+threshold in electrons. At ss_cold code 16 then lands at 1531 e instead of 1475 e, and the walk of a
+1700 e hit misses its 30 ns limit. At a fixed code the extraction costs about 3 ns of walk at ss_cold, most
+of it from `vout`'s wire.
+
 ## Leaves
 
 | Leaf | Outline | Area | Ports |
 |---|---|---|---|
 | `bias` | 24.98 by 35.0 um | 874 um2 | `vssa` and `vdda` on met1 rails (bottom of the devices and top), `startup`, `nbias`, `ith`, `vref`, `pbias` on met2 at the right edge (y = 19.9, 21.3, 24.3, 25.3, 30.99 um), `range0` and `range1` on met2 at the bottom edge (x = 1.14, 2.54 um) |
-| `comparator` | 28.3 by 32.4 um | 915 um2 | see the comparator leaf below |
+| `comparator` | 28.3 by 32.4 um | 915 um2 | see the comparator leaf above |
+| `csa` | 27.2 by 29.65 um | 807 um2 | see the charge amplifier leaf above |
 | `tdac` | 32.5 by 27.8 um | 904 um2 | `vssa` on the met1 rail under the array, `out` on met2 at the top edge (x = 27.4 um), `b4 b3 b0 b1 b2 range0 iref range1` on met2 at the bottom edge (x = 0.825, 5.625, 8.64, 9.94, 11.24, 14.72, 16.02, 17.32 um) |
 
 Both leaves pass the KLayout deck and Magic's full rules with no error, and LVS matches them with sizes
@@ -156,9 +236,10 @@ You check a leaf with the sign-off command on a scratch configuration of kind an
 lists the leaf alone, with its `layout` in `build/layout/` and its `schematic` in `spice/`, and the
 corners tt, ss_cold and ff_hot of the locked limits. `signoff extract CONFIG LEAF` runs LVS in about
 1 s and writes `build/extracted/LEAF.spice`. `signoff run CONFIG --only drc,lvs,pex -j 2` runs the kit's
-KLayout deck, Magic's full rules, LVS and the extraction in about 4 s for the bias leaf. LVS merges
-parallel devices and series resistors, drops dummies whose terminals are all on one net, and compares
-sizes within 1 %.
+KLayout deck, Magic's full rules, LVS and the extraction in about 4 s for the bias leaf. It leaves its
+netlist in `build/signoff/CONFIG/netlists/`, and only `signoff extract` renews
+`build/extracted/LEAF.spice`. LVS merges parallel devices and series resistors, drops dummies whose
+terminals are all on one net, and compares sizes within 1 %.
 
 To simulate a bench on an extracted leaf, you give the leaf its layout in a scratch configuration of kind
 analog that lists every block the bench includes, with `layout = ""` for the blocks not drawn yet, and run
