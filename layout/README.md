@@ -141,7 +141,7 @@ and the hit bench 9 counts at tt (schematic 8). The remaining wire load is on `d
 The CSA is 27.2 by 29.65 um (807 um2, bounding box with the wells). The l = 20 PMOS stand as one block
 of vertical units on the left: the return source and its diode as S1 D1 D2 S2 S3 D3 between dummies on
 `source_gate`, the four restore feed units, and XMcbrep under XMcbtop on one diffusion. XMsource1's drain
-is the block's lower left corner, so `in` reaches it, XMin and XMreturn within 4 um of the left edge. The
+is the block's lower left corner, so `in` reaches it, XMin and XMreturn within 5 um of the left edge. The
 fold source runs along the bottom as eight w = 2 fingers on one diffusion between a dummy gate at each end,
 each fold region serving two fingers, with XMcas at its right end beside the `vout` port. Between the vssa
 rail and the block sit XMin (two fingers under XCf), the pair row and XMlevel above it. The pair row holds
@@ -155,10 +155,10 @@ has a dummy at each end except the restore sink row, the restore feed and the XM
 XCrestore lies over x 4.1 to 26.1 um, y 6.8 to 28.8 um, with `restore_ref` on its met3 bottom plate, so
 that the plate shields `restore` from everything under it. `restore` leaves the top plate on met4 to the
 left of the capm at y = 21.5 um and runs on met1 to its three devices, away from `in` and `vout`.
-`restore_ref` reaches the bottom plate through two met3 tongues beside the capm, one above the feed's end
-and one at the right edge beside the restore sink row. XCf lies over XMin with `in` on its bottom plate.
-`vout` leaves XCf's top plate on a met4 line at y = 3.9 um, which drops to the pair, the sense unit,
-XMload and XMcas and ends on met2 at the right edge.
+`restore_ref` reaches the bottom plate through two met3 tongues beside the capm, one under its lower edge
+at the feed's end and one at the right edge beside the restore sink row. XCf lies over XMin with `in` on
+its bottom plate. `vout` leaves XCf's top plate on a met4 line at y = 3.9 um, which drops to the pair, the
+sense unit, XMload and XMcas and ends on met2 at the right edge.
 
 | Port | Edge, metal | Position (um) |
 |---|---|---|
