@@ -87,9 +87,9 @@ capacitors in `build/extracted/LEAF.spice`, which you can total by net.
 
 Magic charges about 0.08 fF per um of wire to the substrate, whatever the metal and width: a lone 23 um
 line gave 1.77 fF on met4 0.3 um wide and 1.96 fF on met1 0.14 um wide. A long fast net costs its length,
-so shorten it before you move it to a higher metal. Magic also puts 0.39 fF between the plates of a lone
-2 by 2 um MIM, beside the perimeter term that the kit's model already holds (cpmimc, 0.19 fF per um), so
-a small feedback capacitor comes out about 4 % larger than drawn.
+so shorten it before you move it to a higher metal. A lone 2 by 2 um MIM gets 0.39 fF between its plates,
+beside the perimeter term that the kit's model already holds (cpmimc, 0.19 fF per um), so a small
+feedback capacitor comes out about 4 % larger than drawn.
 
 Magic also gives a transistor whose source and drain are on one net (a MOS capacitor, or a dummy tied to
 its gate net) the whole net's junction area and perimeter on its source, while the other transistors on
