@@ -39,7 +39,9 @@ def broken(netlist, loop):
             inside = False
         elif inside and words and words[0][0].upper() in "XM" and len(words) > 4:
             drain, gate, source = words[1:4]
-            if gate == rule["gate"] and rule["drain"] in (None, drain) and rule["source"] in (None, source):
+            # An extracted finger may have its drain and source either way round.
+            ends = {drain, source}
+            if gate == rule["gate"] and rule["drain"] in (None, *ends) and rule["source"] in (None, *ends):
                 words[2] = rule["input"]
                 line = " ".join(words)
                 moved += 1
