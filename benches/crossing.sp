@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save hit vdda
-tran 10n 150u
+tran 10n 300u
 wrdata crossing.txt hit vdda
 print edge_start
 .endc
