@@ -5,8 +5,8 @@ import sys
 
 import klayout.db as db
 
-from devices import (CONTACT, DBU, LI_ENCLOSURE, NPC_ENCLOSURE, band_contact, diode, hwire, label, mim, mos,
-                     rect, side_contact, split_row, tap, tied_row, turned, unit_row, via, vwire)
+from devices import (CONTACT, DBU, LI_ENCLOSURE, NPC_ENCLOSURE, diode, gate_bridge, gate_head, hwire, label,
+                     mim, mos, rect, side_contact, split_row, tap, tied_row, turned, unit_row, via, vwire)
 
 MET1 = 0.29
 MET2 = 0.3
@@ -24,15 +24,14 @@ LEFT_TAP = (0.1, 0.51)
 FILTER_TAP = (5.56, 5.97)
 SOURCE_TAP = (6.55, 6.96)
 MIRROR_TAP = (10.6, 11.01)
-STAGE_TAP = (17.45, 17.86)
+CLUSTER_TAP = (15.35, 15.76)
 MIDDLE_TAP = (22.6, 23.01)
 TOP_TAP = (28.13, 28.54)
 LOGIC_TAP = (31.72, 32.13)
 
-# stage 1 and filter pair columns, turned so that their units stack upwards
+# tail and filter pair columns, turned so that their units stack upwards
 COLUMN_Y = 1.05
 TAIL_X = 0.78
-PAIR_X = 5.63
 FILTER_X = 8.71
 
 # filter bias rows, the upper one half a pitch to the right
@@ -45,13 +44,33 @@ BIAS_SHIFT = 0.345
 LOWER_ORDER = "dtdsdtddtddtddtdr"
 UPPER_ORDER = "sdtddtddtddtdsdtd"
 
-# stage 2 and the stage 1 mirror
-CASCODE = (1.0, 15.5)
-STAGE_Y = 18.13
-STAGE_X = 4.9
-MIRROR = (5.0, 19.75)
-LIMIT = (0.15, 18.5)
-HOLD = (2.9, 20.3)
+# filter bias buses between the rows
+BIAS_BUS = {"d": 2.5, "t": 2.985, "s": 3.47}
+
+# stage 1 pair under its mirror, both centred on x = 9.1
+MIRROR = (6.0, 19.75)
+PAIR = (6.375, 16.85)
+VOUT_PAD = 6.135
+VBL_PAD = 12.065
+
+# decision cluster left of the pair: cascode and amplifier below the decision bus, follower,
+# clamp and XMhysteresis_on above it
+CASCODE = (0.15, 16.03)
+AMPLIFIER = (2.6, 16.03)
+LEVEL_N = (3.7, 16.35)
+HYSTERESIS_ON = (0.9, 18.82)
+CLAMP = (2.25, 18.82)
+FOLLOWER = (3.6, 18.82)
+DECISION_Y = 18.3
+
+# XMlimit beside the pair's vout pad, XMhysteresis_off above the cluster
+LIMIT = (5.55, 15.37)
+HYSTERESIS_OFF = (4.1, 20.95)
+
+# hold switches beside the filter switches, the limiter bias right of them
+HOLD_X = 17.9
+CHAIN = (19.4, 6.3)
+LIMIT_PAIR = (19.45, 7.6)
 
 # filter switches beside the filter pair
 SWITCH_X = 14.6
@@ -69,77 +88,74 @@ LOGIC_X = 8.765
 LOGIC_P_Y = 28.81
 LOGIC_N_TOP = 31.45
 
-
-# filter bias buses between the rows
-BIAS_BUS = {"d": 2.5, "t": 2.985, "s": 3.47}
-
-# met2 trunks in the stage 1 area
-SUM_X = 3.0
-VREF_X = 2.375
+# met2 trunks
+SUM_X = 2.075
+VREF_X = 0.3
+VOUT_X = VOUT_PAD
+TAIL_X2 = 7.6
 LOCAL_X2 = 5.215
-VOUT_X = 6.42
-DECISION_X = 7.5
-LOAD_X = 8.1
-VDDA_X = 8.75
-FILTER_IN_X = 11.0
-FILTER_TAIL_X = 13.7
-LIMIT_X = 14.2
-FILTER_LOAD_X = 15.65
-LIMIT_MIRROR_X = 0.97
+DRIVE_X = 4.395
 LEVEL_X = 13.2
-FILTER_OUT_X = 17.8
+VBL_X = 11.45
+VDDA_X = 8.45
+FILTER_IN_X = 10.7
+FILTER_TAIL_X = 13.145
+FILTER_LOAD_X = 15.65
+LIMIT_GATE_X = 20.835
+PRECHARGE_CHAIN_X = 21.23
+VREF_CHAIN_X = 19.15
+HOLD_IN_X = 18.11
+FILTER_OUT_X = 17.45
 VREF_SWITCH_X = 14.335
 PRECHARGE_TRUNK_X = 25.7
 PRECHARGE_N_TRUNK_X = 24.6
-STARTUP_DOWN_X = 10.45
+STARTUP_DOWN_X = 10.05
 ARMED_N_X = 19.4
-STARTUP_X = 18.3
+STARTUP_X = 18.6
 VSSA_X = 22.7
-STAGE_TAP_X = 12.0
+TIE_X = 13.1
+LEVEL_TRUNK_X = 3.91
+LIMIT_X = 14.2
 MIRROR_TAP_X = 21.9
 SOURCE_TAP_X = 23.75
-HOLD_IN_X = 3.2
-PRECHARGE_X = 4.3
-DRIVE_X = 5.8
+HYSTERESIS_X = 1.835
 
-# met1 lines across the stage 1 area
+# met1 lines
 NBIAS_Y = 0.775
-FILTER_TAIL_Y = 4.3
-FILTER_LOAD_Y = 5.3
 VBL_Y = 8.94
-VREF_Y = 9.6
-LOCAL_Y = 13.0
-LIMIT_Y = 14.8
+FILTER_IN_Y = 6.5
+VREF_Y = 9.55
+LOCAL_Y = 13.3
+TAIL_Y = 11.7
 VREF_PORT_Y = 16.1
-CASCODE_Y = 16.435
-VOUT_Y = 17.3
-FILTER_IN_Y = 17.75
-PRECHARGE_Y = 19.2
-DECISION_Y = 19.435
-DRIVE_Y = 18.7
-LOAD_Y = 19.775
-HYSTERESIS_Y = 21.8
-LOCAL_STRAP_Y = 21.9
-LEVEL_Y = 18.72
-LEVEL_OFF_Y = 20.79
+LIMIT_GATE_Y = 15.095
+LIMIT_MIRROR_Y = 7.8
+FILTER_LOAD_Y = 4.05
+TAIL_PAIR_Y = 17.2
+LOAD_Y = 19.525
+HYSTERESIS_Y = 21.885
+LOCAL_STRAP_Y = 22.3
+DRIVE_Y = 20.245
+AMPLIFIER_DRAIN_Y = 17.7
+SUM_Y = 16.45
+LEVEL_Y = 20.68
 FILTER_OUT_Y = 10.45
 PRECHARGE_UB_Y = 8.3
-PRECHARGE_N_UB_Y = 9.79
-STARTUP_UB_Y = 6.94
-STARTUP_CROSS_Y = 15.5
-PRECHARGE_LT_Y = 22.35
-PRECHARGE_N_LT_Y = 21.3
-DRIVE_OFF_Y = 20.35
+PRECHARGE_N_UB_Y = 10.0
+STARTUP_UB_Y = 7.0
+STARTUP_CROSS_Y = 16.0
+FILTER_IN_TOP_Y = 15.58
+HOLD_IN_TOP_Y = 10.45
 ARMED_N_Y = 27.2
 STARTUP_Y = 27.2
 PBIAS_Y = 24.5
 
 # capacitors: capm lower left, width and length
 BASELINE = (5.9, 0.5, 22, 23)
-DRIVE_CAP = (7.6, 24.4, 4, 4)
+DRIVE_CAP = (1.0, 24.4, 2.5, 2.5)
 PLATE_VIAS = (9.0, 12.0, 16.0, 20.0, 26.0)
-VBL_EXIT = (4.25, VBL_Y)
-DRIVE_EXIT = (5.4, 26.5)
+VBL_EXIT = (4.25, 8.94)
+DRIVE_EXIT = (5.15, 25.65)
 
 # logic band met1 tracks
 TRACKS = (29.02, 29.55, 30.175, 30.755, 31.24)
@@ -219,63 +235,89 @@ def chain(cell, kind, x, y, w, lengths, pads):
                     for gate, side in zip(device.gates, pads)]
 
 
-def draw_tail(cell):
-    """XMlocal_sink above XMtail1 to 8, a dummy at each end on nbias."""
-    return turned(cell, "R270", TAIL_X, COLUMN_Y,
-                  lambda scratch: tied_row(scratch, "nfet", 0, 0, 1, 4, 9, implant=False))
+def draw_filter_pair(cell):
+    """XMfilter_input1 and 2 (A) outside XMfilter_output1 and 2 (B), with narrow dummies."""
+    return turned(cell, "R90", FILTER_X, COLUMN_Y,
+                  lambda scratch: split_row(scratch, "nfet", 0, 0, 2, 4, "ABBA", implant=False, dummy_width=0.42))
 
 
 def draw_pair(cell):
-    """XMinput (A) and XMbaseline (B) as two units each, in common-centroid order."""
-    return turned(cell, "R270", PAIR_X, COLUMN_Y,
-                  lambda scratch: split_row(scratch, "nfet", 0, 0, 2, 1, "ABBA", implant=False))
+    """XMinput (A) and XMbaseline (B) as four w=2 fingers on one diffusion in ABBA order.
+
+    From the left the terminals are load, tail, decision, tail and load. The B gates are
+    joined above the diffusion and the A gates below it, each to a pad at one end.
+    """
+    device = mos(cell, "nfet", PAIR[0], PAIR[1], 2, 1, gates=4)
+    baseline = gate_bridge(cell, device, [1, 2], 1, VBL_PAD)
+    inputs = gate_bridge(cell, device, [0, 3], -1, VOUT_PAD)
+    return device, inputs, baseline
 
 
-def draw_filter_pair(cell):
-    """XMfilter_input1 and 2 (A) outside XMfilter_output1 and 2 (B)."""
-    return turned(cell, "R90", FILTER_X, COLUMN_Y,
-                  lambda scratch: split_row(scratch, "nfet", 0, 0, 2, 4, "ABBA", implant=False))
+def draw_cluster(cell):
+    """The stage 2 devices on the decision node, left of the pair.
 
-
-def draw_filter_bias(cell):
-    """The 20 filter diodes, 10 filter tails, 3 limit sinks and XMarm_leak in two rows."""
-    lower = tied_row(cell, "nfet", BIAS_X, BIAS_Y[0], 0.42, 1, 17)
-    upper = turned(cell, "MX", BIAS_X + BIAS_SHIFT, BIAS_Y[1],
-                   lambda scratch: tied_row(scratch, "nfet", 0, 0, 0.42, 1, 17))
-    return lower, upper
-
-
-def draw_cascode(cell):
-    """XMcascode, from sum up to the decision node, above the tail column."""
-    return single(cell, "nfet", CASCODE[0], CASCODE[1], 4, 0.5, -1)
-
-
-def draw_stage2(cell):
-    """XMfollower, XMclamp and XMamplifier on one decision gate, XMkick, XMhysteresis_on and
-    XMlevel_n."""
+    XMcascode and XMamplifier stand below the decision bus, XMhysteresis_on, XMclamp and
+    XMfollower above it, each with its decision terminal or gate next to the bus.
+    """
     devices = {}
-    devices["follower"] = single(cell, "nfet", STAGE_X, STAGE_Y, 2, 0.5, 1)
 
-    # clamp and amplifier share their gate band and its contact
-    x = STAGE_X + 2.8
-    clamp = mos(cell, "nfet", x, STAGE_Y, 0.42, 0.5, orient="R90")
-    amplifier = mos(cell, "nfet", x + 0.97, STAGE_Y, 2, 0.5, orient="R90")
-    band = clamp.gates[0]
-    rect(cell, "poly", clamp.diffusion.right, band.bottom, amplifier.diffusion.left, band.top)
-    contact = band_contact(cell, band, clamp.diffusion.right + 0.19, amplifier.diffusion.left - 0.19)
-    devices["clamp"] = (clamp, contact)
-    devices["amplifier"] = (amplifier, contact)
+    # cascode, two fingers around one drain, gates joined above
+    cascode = mos(cell, "nfet", CASCODE[0], CASCODE[1], 2, 0.5, gates=2)
+    devices["cascode"] = (cascode, gate_head(cell, cascode, 1))
 
-    # XMkick and XMhysteresis_on share one contact on level, their bands centred alike
-    x = amplifier.diffusion.right + 0.55
-    devices["kick"] = single(cell, "nfet", x, STAGE_Y + 0.175, 0.42, 0.15, 1)
-    devices["hysteresis_on"] = single(cell, "nfet", x + 0.97, STAGE_Y, 0.42, 0.5, -1)
+    # amplifier, its gate run up to a pad clear of the source and drain strips
+    amplifier = mos(cell, "nfet", AMPLIFIER[0], AMPLIFIER[1], 2, 0.15)
+    gate = amplifier.gates[0]
+    x = gate.center().x
+    low = amplifier.diffusion.top + 0.27
+    rect(cell, "poly", gate.left, gate.top, gate.right, low)
+    rect(cell, "poly", x - CONTACT / 2 - 0.05, low - 0.08, x + CONTACT / 2 + 0.05, low + CONTACT + 0.08)
+    rect(cell, "licon", x - CONTACT / 2, low, x + CONTACT / 2, low + CONTACT)
+    rect(cell, "npc", x - CONTACT / 2 - NPC_ENCLOSURE, low - NPC_ENCLOSURE, x + CONTACT / 2 + NPC_ENCLOSURE,
+         low + CONTACT + NPC_ENCLOSURE)
+    pad = rect(cell, "li1", x - CONTACT / 2, DECISION_Y - 0.085, x + CONTACT / 2, low + CONTACT + LI_ENCLOSURE)
+    devices["amplifier"] = (amplifier, pad)
 
-    # XMlevel_n, drive to level, beside the stage it follows
-    x += 0.97 + 0.42 + 0.47
-    devices["level"] = single(cell, "nfet", x, STAGE_Y, 0.42, 0.5, 1)
-    rect(cell, "nsdm", LIMIT[0] - 0.125, STAGE_Y - 0.125, x + 0.42 + 0.125, STAGE_Y + 1.08 + 0.125)
+    # follower, two w=1 fingers around one source, gates joined above to a pad at the left
+    follower = mos(cell, "nfet", FOLLOWER[0], FOLLOWER[1], 1, 0.5, gates=2)
+    devices["follower"] = (follower, gate_bridge(cell, follower, [0, 1], 1, FOLLOWER[0] - 0.35))
+
+    # clamp: decision, gate, drive from the left; its gate runs down onto the amplifier's pad
+    clamp = mos(cell, "nfet", CLAMP[0], CLAMP[1], 0.42, 0.5)
+    pad = devices["amplifier"][1]
+    gate = clamp.gates[0]
+    rect(cell, "poly", pad.left - 0.05, pad.top - LI_ENCLOSURE, gate.right, gate.bottom)
+    devices["clamp"] = (clamp, pad)
+
+    # XMhysteresis_on: decision, gate, hysteresis from the left; gate pad above
+    switch = mos(cell, "nfet", HYSTERESIS_ON[0], HYSTERESIS_ON[1], 0.42, 0.5)
+    devices["hysteresis_on"] = (switch, gate_pad(cell, "nfet", switch.gates[0], switch.diffusion.top, 1))
+
+    rect(cell, "nsdm", CASCODE[0] - 0.125, CASCODE[1] - 0.125, FOLLOWER[0] + 1.87 + 0.125,
+         FOLLOWER[1] + 1 + 0.125)
     return devices
+
+
+def draw_limit(cell):
+    """XMlimit beside the vout pad: vout, gate and filter_in from the left, gate pad below."""
+    device = mos(cell, "nfet", LIMIT[0], LIMIT[1], 0.42, 1)
+    return device, gate_pad(cell, "nfet", device.gates[0], device.diffusion.bottom, -1)
+
+
+def draw_chain(cell):
+    """XMlimit_replica and XMlimit_off in series on one diffusion: vref, limit_gate and vssa from the left."""
+    return chain(cell, "nfet", CHAIN[0], CHAIN[1], 0.42, [1, 0.5], [1, 1])
+
+
+def draw_limit_mirror(cell):
+    """XMlimit_diode and XMlimit_copy above the chain."""
+    return unit_row(cell, "pfet", LIMIT_PAIR[0], LIMIT_PAIR[1], 0.5, 2, 2)
+
+
+def draw_hold(cell):
+    """XMinput_hold_n and XMinput_hold_p, a transmission gate from filter_in to vref beside the filter switches."""
+    return {"n": single(cell, "nfet", HOLD_X, SWITCH_N_Y, 0.42, 0.5, 1),
+            "p": single(cell, "pfet", HOLD_X, SWITCH_P_Y, 0.42, 0.5, 1)}
 
 
 def draw_mirror(cell):
@@ -287,20 +329,28 @@ def draw_mirror(cell):
     return unit_row(cell, "pfet", MIRROR[0], MIRROR[1], 0.5, 2, 4, dummies=True, strip=False, well=False)
 
 
-def draw_limit(cell):
-    """XMlimit, XMinput_hold_n, XMlimit_replica and XMlimit_off in series on one diffusion.
-
-    From the left: vout, filter_in, vref, limit_gate and vssa.
-    """
-    return chain(cell, "nfet", LIMIT[0], LIMIT[1], 0.42, [1, 0.5, 1, 0.5], [-1, 1, -1, 1])
+def draw_level_n(cell):
+    """XMlevel_n, drive to level, in the cluster above its tap."""
+    return single(cell, "nfet", LEVEL_N[0], LEVEL_N[1], 0.42, 0.5, 1)
 
 
-def draw_limit_mirror(cell):
-    """XMlimit_diode and XMlimit_copy, and XMinput_hold_p beside them."""
-    pair = unit_row(cell, "pfet", LIMIT[0] + 0.55, MIRROR[1], 0.5, 2, 2, well=False)
-    hold = single(cell, "pfet", HOLD[0], HOLD[1], 0.42, 0.5, 1)
-    rect(cell, "psdm", LIMIT[0] + 0.425, MIRROR[1] - 0.125, HOLD[0] + 0.545, MIRROR[1] + 2.705)
-    return pair, hold
+def draw_hysteresis_off(cell):
+    """XMhysteresis_off, from hysteresis to drive, above the cluster."""
+    return single(cell, "pfet", HYSTERESIS_OFF[0], HYSTERESIS_OFF[1], 0.42, 0.5, 1)
+
+
+def draw_tail(cell):
+    """XMlocal_sink above XMtail1 to 8, a dummy at each end on nbias."""
+    return turned(cell, "R270", TAIL_X, COLUMN_Y,
+                  lambda scratch: tied_row(scratch, "nfet", 0, 0, 1, 4, 9, implant=False))
+
+
+def draw_filter_bias(cell):
+    """The 20 filter diodes, 10 filter tails, 3 limit sinks and XMarm_leak in two rows."""
+    lower = tied_row(cell, "nfet", BIAS_X, BIAS_Y[0], 0.42, 1, 17)
+    upper = turned(cell, "MX", BIAS_X + BIAS_SHIFT, BIAS_Y[1],
+                   lambda scratch: tied_row(scratch, "nfet", 0, 0, 0.42, 1, 17))
+    return lower, upper
 
 
 def draw_switches(cell):
@@ -332,11 +382,6 @@ def draw_local(cell):
                    well=False)
     band = row.units[0].gates[0]
     return row, side_contact(cell, "pfet", band, row.units[0].diffusion.left, -1)
-
-
-def draw_hysteresis_off(cell):
-    """XMhysteresis_off, from hysteresis to drive, beside the stage 1 mirror."""
-    return single(cell, "pfet", 12.1, MIRROR[1] + 0.5, 0.42, 0.5, 1)
 
 
 # logic columns: name, its NMOS as (w, gate lengths) in series, its PMOS as (w, l), and whether
@@ -406,40 +451,6 @@ def draw_logic(cell):
     return columns
 
 
-def wire_columns(cell, groups, left_tap):
-    """Sources, tail, dummies and nbias of the stage 1 and filter pair columns."""
-    tail, pair, filter_pair = groups["tail"], groups["pair"], groups["filter_pair"]
-
-    # tail sources to the tap column, dummies of the pairs to the taps
-    for unit in tail.units:
-        reach(cell, unit.terminals[0], left_tap.left)
-    for row in (pair, filter_pair):
-        bottom, top = sorted(row.dummies, key=lambda box: box.bottom)
-        li(cell, bottom.left, BOTTOM_TAP[1] - 0.12, bottom.right, bottom.bottom)
-        li(cell, top.left, top.top, top.right, STAGE_TAP[0] + 0.12)
-
-    # tail: drains of XMtail1 to 8 onto the pair's sources
-    drains = [unit.terminals[1] for unit in tail.units[1:]]
-    sources = [unit.terminals[0] for unit in pair.units]
-    low, high = min(s.bottom for s in sources), max(d.top for d in drains)
-    li(cell, drains[0].left, min(d.bottom for d in drains), drains[0].right, high)
-    li(cell, drains[0].left, low, sources[0].right, high)
-    li(cell, sources[0].left, high, sources[0].right, max(s.top for s in sources))
-
-    # nbias from the bottom tie to the left edge
-    tie = min(tail.gate_contacts, key=lambda box: box.bottom)
-    mcon(cell, 1.2, NBIAS_Y)
-    hwire(cell, "met1", 0.1, 1.36, NBIAS_Y, 0.23)
-    via(cell, 0.3, NBIAS_Y, "met1", "met2")
-    vwire(cell, "met2", 0.3, NBIAS_Y - 0.25, NBIAS_Y + 0.25, MET2)
-    port(cell, "met2", 0.3, NBIAS_Y, "nbias")
-    assert tie.bottom < NBIAS_Y < tie.top
-
-    # filter pair sources joined for filter_tail
-    sources = [unit.terminals[0] for unit in filter_pair.units]
-    li(cell, sources[0].left, sources[0].bottom, sources[0].right, sources[-1].top)
-
-
 def wire_filter_bias(cell, groups):
     """Sources to the taps, drains onto the buses, and the end ties onto filter_bias."""
     lower, upper = groups["filter_bias"]
@@ -482,400 +493,6 @@ def wire_filter_bias(cell, groups):
     stub(cell, arm, BIAS_BUS["s"] + 0.085)
     via(cell, arm.center().x, BIAS_BUS["s"], "li1", "met2")
     return arm.center().x
-
-
-def wire_stage1(cell, groups):
-    """sum, vref, vout, decision, load, vbl and the filter nets across the stage 1 area."""
-    pair, filter_pair = groups["pair"], groups["filter_pair"]
-    cascode, cascode_gate = groups["cascode"]
-    chain, pads = groups["limit"]
-    stage = groups["stage2"]
-
-    # sum from the bottom edge to the cascode's source
-    source, drain = cascode.terminals
-    vwire(cell, "met2", SUM_X, 0, source.center().y + 0.16, MET2)
-    via(cell, SUM_X, source.center().y, "li1", "met2")
-    port(cell, "met2", SUM_X, 0.3, "sum")
-
-    # vref: left edge to the cascode's gate, the chain, XMinput_hold_p and the switches
-    vwire(cell, "met2", 0.3, VREF_Y - 0.16, VREF_PORT_Y + 0.25, MET2)
-    port(cell, "met2", 0.3, VREF_PORT_Y, "vref")
-    for y in (VREF_Y, VREF_PORT_Y):
-        via(cell, 0.3, y, "met1", "met2")
-    line(cell, 0.3, VREF_X, VREF_PORT_Y)
-    mcon(cell, cascode_gate.center().x, VREF_PORT_Y)
-    via(cell, VREF_X, VREF_PORT_Y, "met1", "met2")
-    hold, _ = groups["limit_mirror"][1]
-    top = hold.terminals[1].center().y
-    trunk(cell, VREF_X, VREF_PORT_Y, top)
-    via(cell, VREF_X, chain.terminals[2].center().y, "li1", "met2")
-    via(cell, VREF_X, top, "met1", "met2")
-    line(cell, VREF_X, hold.terminals[1].center().x, top)
-    mcon(cell, hold.terminals[1].center().x, top)
-    line(cell, 0.3, 14.335, VREF_Y)
-
-    # vout: top edge down to both XMinput units, and over to XMlimit's drain
-    contacts = pair.contacts["A"]
-    vwire(cell, "met2", VOUT_X, min(c.center().y for c in contacts) - 0.16, TOP, SIGNAL)
-    port(cell, "met2", VOUT_X, TOP - 0.3, "vout")
-    for contact in contacts:
-        via(cell, VOUT_X, contact.center().y, "li1", "met2")
-    via(cell, VOUT_X, VOUT_Y, "met1", "met2")
-    line(cell, chain.terminals[0].center().x, VOUT_X, VOUT_Y)
-    stub(cell, chain.terminals[0], VOUT_Y - 0.085)
-    mcon(cell, chain.terminals[0].center().x, VOUT_Y)
-
-    # decision: XMbaseline's drains, the cascode, stage 2 and the mirror's copy
-    upper, lower = pair.units[1].terminals[1], pair.units[2].terminals[1]
-    li(cell, upper.left, lower.bottom, upper.right, upper.top)
-    x = upper.center().x
-    mcon(cell, x, 10.5)
-    line(cell, x, DECISION_X, 10.5)
-    via(cell, DECISION_X, 10.5, "met1", "met2")
-    trunk(cell, DECISION_X, 10.5, DECISION_Y, SIGNAL)
-    via(cell, DECISION_X, DECISION_Y, "li1", "met2")
-    mcon(cell, drain.right - 0.15, CASCODE_Y)
-    line(cell, drain.right - 0.15, DECISION_X, CASCODE_Y)
-    via(cell, DECISION_X, CASCODE_Y, "met1", "met2")
-    on, _ = stage["hysteresis_on"]
-    li(cell, STAGE_X, DECISION_Y - 0.085, on.diffusion.right, DECISION_Y + 0.085)
-    follower, _ = stage["follower"]
-    stub(cell, follower.terminals[1], DECISION_Y)
-    clamp, contact = stage["clamp"]
-    bottom = clamp.terminals[0]
-    li(cell, bottom.left, bottom.bottom, contact.right, bottom.top)
-    li(cell, contact.left, bottom.bottom, contact.right, DECISION_Y)
-    stub(cell, on.terminals[1], DECISION_Y)
-
-    # XMkick: both ends on decision, tied on its left, where XMamplifier leaves room
-    kick, _ = stage["kick"]
-    low, high = kick.terminals
-    edge = kick.diffusion.left - 0.19
-    for terminal in (low, high):
-        li(cell, edge - 0.17, terminal.bottom, terminal.right, terminal.top)
-    li(cell, edge - 0.17, low.bottom, edge, DECISION_Y)
-
-    # load: XMinput's drains up to the mirror's middle gap contact, which is its gate
-    for unit, y in ((pair.units[3], 4.8), (pair.units[0], 13.6)):
-        x = unit.terminals[1].center().x
-        mcon(cell, x, y)
-        line(cell, x, LOAD_X, y)
-        via(cell, LOAD_X, y, "met1", "met2")
-    mirror = groups["mirror"]
-    gate = mirror.gate_contacts[1]
-    li(cell, gate.left, LOAD_Y - 0.085, gate.right, gate.top)
-    trunk(cell, LOAD_X, 4.8, LOAD_Y, SIGNAL)
-    via(cell, LOAD_X, LOAD_Y, "li1", "met2")
-    assert gate.left <= LOAD_X - 0.085 + 1e-6 and LOAD_X + 0.085 <= gate.right + 1e-6
-
-    # vdda down to XMfilter_input2, XMfilter_output2 and XMfollower
-    upper, lower = filter_pair.units[3].terminals[1], filter_pair.units[2].terminals[1]
-    li(cell, lower.left, lower.bottom, lower.right, upper.top)
-    via(cell, lower.center().x, 12.3, "li1", "met2")
-    hwire(cell, "met2", VDDA_X, lower.center().x, 12.3, MET2)
-    trunk(cell, VDDA_X, 12.3, middle(MIDDLE_TAP))
-    via(cell, VDDA_X, middle(MIDDLE_TAP), "li1", "met2")
-    x = follower.terminals[0].center().x + 0.5
-    mcon(cell, x, follower.terminals[0].center().y)
-    line(cell, x, VDDA_X, follower.terminals[0].center().y)
-    via(cell, VDDA_X, follower.terminals[0].center().y, "met1", "met2")
-
-    # vbl between the two pairs' B gates, XMfilter_output1's drain and the switches
-    contact = pair.contacts["B"][0]
-    mcon(cell, VOUT_X, VBL_Y)
-    drain = filter_pair.units[1].terminals[1]
-    gate = filter_pair.contacts["B"][0]
-    li(cell, drain.left, drain.bottom, drain.right, gate.top)
-    li(cell, drain.left, min(gate.bottom, VBL_Y - 0.085), gate.left, max(gate.top, VBL_Y + 0.085))
-    mcon(cell, drain.right + 0.3, VBL_Y)
-    line(cell, VOUT_X, SWITCH_X + 1.81, VBL_Y)
-    assert contact.bottom < VBL_Y < contact.top and gate.bottom < VBL_Y < gate.top
-
-    # filter_in: both XMfilter_input gates, the chain and XMinput_hold_p
-    for contact in filter_pair.contacts["A"]:
-        via(cell, FILTER_IN_X, contact.center().y, "li1", "met2")
-    trunk(cell, FILTER_IN_X, filter_pair.contacts["A"][0].center().y, FILTER_IN_Y)
-    via(cell, FILTER_IN_X, FILTER_IN_Y, "met1", "met2")
-    x = chain.terminals[1].center().x
-    line(cell, x, FILTER_IN_X, FILTER_IN_Y)
-    via(cell, x, FILTER_IN_Y, "met1", "met2")
-    trunk(cell, x, FILTER_IN_Y, chain.terminals[1].center().y)
-    via(cell, x, chain.terminals[1].center().y, "li1", "met2")
-    via(cell, HOLD_IN_X, FILTER_IN_Y, "met1", "met2")
-    bottom = hold.terminals[0]
-    trunk(cell, HOLD_IN_X, FILTER_IN_Y, bottom.center().y)
-    via(cell, HOLD_IN_X, bottom.center().y, "met1", "met2")
-    line(cell, bottom.center().x, HOLD_IN_X, bottom.center().y)
-    mcon(cell, bottom.center().x, bottom.center().y)
-
-    # filter_tail from the bus to the filter pair's sources
-    source = filter_pair.units[0].terminals[0]
-    mcon(cell, source.center().x, FILTER_TAIL_Y)
-    line(cell, source.center().x, FILTER_TAIL_X, FILTER_TAIL_Y)
-    for y in (BIAS_BUS["t"], FILTER_TAIL_Y):
-        via(cell, FILTER_TAIL_X, y, "met1", "met2")
-    trunk(cell, FILTER_TAIL_X, BIAS_BUS["t"], FILTER_TAIL_Y)
-
-    # filter_load from XMfilter_input1 to the filter mirror
-    drain = filter_pair.units[0].terminals[1]
-    mcon(cell, drain.center().x, FILTER_LOAD_Y)
-    line(cell, drain.center().x, FILTER_LOAD_X, FILTER_LOAD_Y)
-    via(cell, FILTER_LOAD_X, FILTER_LOAD_Y, "met1", "met2")
-    dummy_drain = 11.425
-    trunk(cell, FILTER_LOAD_X, FILTER_LOAD_Y, dummy_drain)
-    via(cell, FILTER_LOAD_X, dummy_drain, "li1", "met2")
-
-
-def wire_limit(cell, groups):
-    """limit_mirror, limit_gate and precharge around the slew limiter."""
-    chain, pads = groups["limit"]
-    pair, (hold, hold_gate) = groups["limit_mirror"]
-
-    # limit_mirror from the bias bus to XMlimit_diode, a diode through the gap contact
-    via(cell, LIMIT_X, BIAS_BUS["s"], "met1", "met2")
-    trunk(cell, LIMIT_X, BIAS_BUS["s"], LIMIT_Y)
-    via(cell, LIMIT_X, LIMIT_Y, "met1", "met2")
-    line(cell, LIMIT_MIRROR_X, LIMIT_X, LIMIT_Y)
-    via(cell, LIMIT_MIRROR_X, LIMIT_Y, "met1", "met2")
-    drain = pair.units[0].terminals[0]
-    trunk(cell, LIMIT_MIRROR_X, LIMIT_Y, drain.center().y)
-    via(cell, LIMIT_MIRROR_X, drain.center().y, "li1", "met2")
-    diode(cell, pair, 0, 0)
-
-    # limit_gate: XMlimit and XMlimit_replica gates, the replica's drain and XMlimit_copy
-    t3 = chain.terminals[3]
-    low = pads[0].bottom
-    li(cell, pads[0].left, low, t3.right, low + 0.17)
-    li(cell, t3.left, low, t3.right, t3.bottom)
-    copy = pair.units[1].terminals[0]
-    li(cell, t3.left, t3.top, t3.right, copy.top)
-    li(cell, copy.left, copy.bottom, t3.right, copy.top)
-
-    # vssa for XMlimit_off, vdda for the limit mirror
-    li(cell, chain.terminals[4].left, STAGE_TAP[1] - 0.12, chain.terminals[4].right, chain.terminals[4].bottom)
-    for unit in pair.units:
-        stub(cell, unit.terminals[1], MIDDLE_TAP[0] + 0.12)
-
-    # precharge on XMinput_hold_n and XMlimit_off, precharge_n on XMinput_hold_p
-    y = PRECHARGE_Y
-    for pad in (pads[1], pads[3]):
-        mcon(cell, pad.center().x, y)
-    line(cell, pads[1].center().x, PRECHARGE_X, y)
-    via(cell, PRECHARGE_X, y, "met1", "met2")
-
-
-def wire_stage2(cell, groups):
-    """The stage 1 mirror, drive, level and hysteresis around stage 2."""
-    stage = groups["stage2"]
-    mirror = groups["mirror"]
-    local = groups["local"]
-    off, off_gate = groups["hysteresis_off"]
-
-    # mirror: copy drains onto the decision strip, load units onto the gate, dummies on vdda
-    for index in (1, 2):
-        stub(cell, mirror.units[index].terminals[0], DECISION_Y)
-    for index in (0, 3):
-        diode(cell, mirror, index, 0)
-    for unit in mirror.units:
-        stub(cell, unit.terminals[1], MIDDLE_TAP[0] + 0.12)
-    for tie in mirror.dummies:
-        li(cell, tie.left, tie.top, tie.right, MIDDLE_TAP[0] + 0.12)
-
-    # sources of XMamplifier and XMlevel_n to the tap
-    amplifier, contact = stage["amplifier"]
-    shifter, shifter_gate = stage["level"]
-    for device in (amplifier, shifter):
-        stub(cell, device.terminals[0], STAGE_TAP[1] - 0.12)
-
-    # drive: follower gate and clamp source on li1, amplifier drain, drive PMOS,
-    # XMhysteresis_off and XMlevel_n
-    follower, follower_gate = stage["follower"]
-    clamp, _ = stage["clamp"]
-    top = clamp.terminals[1]
-    li(cell, follower_gate.left, follower_gate.bottom, follower_gate.right, top.top)
-    li(cell, follower_gate.left, top.bottom, top.left, top.top)
-    mcon(cell, follower_gate.center().x, DRIVE_Y)
-    x = amplifier.terminals[1].center().x
-    mcon(cell, x, amplifier.terminals[1].center().y)
-    hwire(cell, "met1", DRIVE_X - 0.16, x + 0.16, DRIVE_Y, 0.23)
-    vwire(cell, "met1", x, DRIVE_Y, amplifier.terminals[1].center().y + 0.145, 0.32)
-    via(cell, DRIVE_X, DRIVE_Y, "met1", "met2")
-    first, second = local.units[1].terminals[0], local.units[2].terminals[0]
-    li(cell, first.left, first.bottom, second.right, first.top)
-    trunk(cell, DRIVE_X, DRIVE_Y, DRIVE_EXIT[1], SIGNAL)
-    via(cell, DRIVE_X, first.center().y, "li1", "met2")
-    bottom = off.terminals[0]
-    stub(cell, bottom, DRIVE_OFF_Y - 0.085)
-    via(cell, DRIVE_X, DRIVE_OFF_Y, "met1", "met2")
-    x = shifter_gate.center().x
-    line(cell, DRIVE_X, x, DRIVE_OFF_Y)
-    mcon(cell, bottom.center().x, DRIVE_OFF_Y)
-    via(cell, x, DRIVE_OFF_Y, "met1", "met2")
-    trunk(cell, x, shifter_gate.center().y, DRIVE_OFF_Y, SIGNAL)
-    via(cell, x, shifter_gate.center().y, "li1", "met2")
-
-    # level: XMkick and XMhysteresis_on gates and XMlevel_n's drain, then up the level trunk
-    _, shared = stage["kick"]
-    drain = shifter.terminals[1]
-    mcon(cell, shared.center().x, LEVEL_Y)
-    line(cell, shared.center().x, LEVEL_X, LEVEL_Y)
-    vwire(cell, "met1", LEVEL_X, LEVEL_Y - 0.115, drain.center().y + 0.16, 0.32)
-    via(cell, LEVEL_X, drain.center().y, "li1", "met2")
-    assert drain.left <= LEVEL_X - 0.085
-    mcon(cell, off_gate.center().x, LEVEL_OFF_Y)
-    line(cell, off_gate.center().x, LEVEL_X, LEVEL_OFF_Y)
-    via(cell, LEVEL_X, LEVEL_OFF_Y, "met1", "met2")
-    trunk(cell, LEVEL_X, drain.center().y, TRACKS[0], SIGNAL)
-
-    # hysteresis: XMhysteresis_on's source and XMhysteresis_off's source
-    on, _ = stage["hysteresis_on"]
-    source = on.terminals[0]
-    via(cell, source.center().x, source.center().y, "li1", "met2")
-    trunk(cell, source.center().x, source.center().y, HYSTERESIS_Y)
-    via(cell, source.center().x, HYSTERESIS_Y, "met1", "met2")
-    top = off.terminals[1]
-    stub(cell, top, HYSTERESIS_Y + 0.085)
-    mcon(cell, top.center().x, HYSTERESIS_Y)
-    return source.center().x
-
-
-def wire_pmos(cell, groups):
-    """The local line, the long sources, the filter mirror and the filter switches."""
-    local = groups["local"]
-    sources, _ = groups["sources"], groups["sources_gate"]
-    mirror = groups["filter_mirror"]
-    switches = groups["switches"]
-
-    # local line: XMlocal_diode onto the band contact, both up to XMlocal_sink's drain
-    gate = groups["local_gate"]
-    diode_drain = local.units[0].terminals[0]
-    li(cell, gate.left, LOCAL_STRAP_Y - 0.085, gate.right, gate.top)
-    reach(cell, diode_drain, gate.left)
-    mcon(cell, gate.center().x, LOCAL_STRAP_Y)
-    line(cell, gate.center().x, LOCAL_X2, LOCAL_STRAP_Y)
-    via(cell, LOCAL_X2, LOCAL_STRAP_Y, "met1", "met2")
-    tail = groups["tail"]
-    drain = tail.units[0].terminals[1]
-    via(cell, drain.center().x, LOCAL_Y, "li1", "met2")
-    trunk(cell, LOCAL_X2, LOCAL_Y, LOCAL_STRAP_Y)
-    contact = groups["sources_gate"]
-    line(cell, LOCAL_X2, contact.center().x, LOCAL_Y)
-    via(cell, contact.center().x, LOCAL_Y, "met1", "met2")
-    trunk(cell, contact.center().x, LOCAL_Y, contact.center().y)
-    via(cell, contact.center().x, contact.center().y, "li1", "met2")
-    for unit in local.units:
-        stub(cell, unit.terminals[1], TOP_TAP[0] + 0.12)
-
-    # level: XMlevel_p1 to 3 joined onto the level trunk
-    first, last = local.units[3].terminals[0], local.units[5].terminals[0]
-    li(cell, first.left, first.bottom, last.right, first.top)
-    via(cell, LEVEL_X, first.center().y, "li1", "met2")
-
-    # long sources: reference chain from vdda at the bottom to filter_bias, hysteresis chain
-    units = sources.units
-    for a, b, end in ((0, 1, 1), (1, 2, 0), (2, 3, 1), (4, 5, 0)):
-        first, second = units[a].terminals[end], units[b].terminals[end]
-        li(cell, first.right, first.bottom, second.left, first.top)
-    stub(cell, units[3].terminals[0], SOURCE_TAP[1] - 0.12)
-    stub(cell, units[4].terminals[1], TOP_TAP[0] + 0.12)
-    bottom = units[0].terminals[0]
-    via(cell, bottom.center().x, bottom.center().y, "li1", "met2")
-    trunk(cell, bottom.center().x, BIAS_BUS["d"], bottom.center().y)
-    via(cell, bottom.center().x, BIAS_BUS["d"], "met1", "met2")
-    top = units[5].terminals[1]
-    via(cell, top.center().x, top.center().y, "li1", "met2")
-    trunk(cell, top.center().x, HYSTERESIS_Y, top.center().y)
-    via(cell, top.center().x, HYSTERESIS_Y, "met1", "met2")
-    off = groups["hysteresis_off"][0].terminals[1].center().x
-    line(cell, min(groups["hysteresis_x"], off), top.center().x, HYSTERESIS_Y)
-
-    # filter mirror: sources up, load units onto the dummies' ties, copy units to XMfilter_connect
-    for unit in mirror.units:
-        stub(cell, unit.terminals[1], TOP_TAP[0] + 0.12)
-    for index, side in ((0, -1), (3, 1)):
-        strip = mirror.units[index].terminals[0]
-        li(cell, strip.left - 0.27 if side < 0 else strip.left, strip.bottom,
-           strip.right + 0.27 if side > 0 else strip.right, strip.top)
-    first, second = mirror.units[1].terminals[0], mirror.units[2].terminals[0]
-    li(cell, first.left, first.bottom, second.right, first.top)
-    x = FILTER_OUT_X
-    via(cell, x, first.center().y, "li1", "met2")
-    connect, connect_gate = switches["filter_connect"]
-    out = connect.terminals[1]
-    li(cell, out.left, out.bottom, out.right, FILTER_OUT_Y + 0.085)
-    trunk(cell, x, FILTER_OUT_Y, first.center().y)
-    via(cell, x, FILTER_OUT_Y, "met1", "met2")
-    line(cell, out.center().x, x, FILTER_OUT_Y)
-    mcon(cell, out.center().x, FILTER_OUT_Y)
-
-    # switches: vbl between them, vref on the left, filter_load and vssa for XMfilter_start
-    precharge_n, precharge_n_gate = switches["precharge_n"]
-    precharge_p, precharge_p_gate = switches["precharge_p"]
-    start, start_gate = switches["filter_start"]
-    stub(cell, precharge_n.terminals[1], VBL_Y + 0.085)
-    for terminal in (precharge_p.terminals[0], connect.terminals[0]):
-        stub(cell, terminal, VBL_Y - 0.085)
-    mcon(cell, precharge_n.terminals[1].center().x, VBL_Y)
-    mcon(cell, connect.terminals[0].center().x, VBL_Y)
-    low, high = precharge_n.terminals[0], precharge_p.terminals[1]
-    li(cell, VREF_SWITCH_X - 0.085, low.bottom, VREF_SWITCH_X + 0.085, high.top)
-    reach(cell, low, VREF_SWITCH_X)
-    reach(cell, high, VREF_SWITCH_X)
-    mcon(cell, VREF_SWITCH_X, VREF_Y)
-    stub(cell, start.terminals[0], FILTER_TAP[1] - 0.12)
-    top = start.terminals[1]
-    mcon(cell, top.center().x, top.center().y)
-    line(cell, FILTER_LOAD_X, top.center().x, top.center().y)
-    via(cell, FILTER_LOAD_X, top.center().y, "met1", "met2")
-
-    # precharge: XMprecharge_n and XMfilter_connect gates, down from the logic
-    li(cell, precharge_n_gate.left, precharge_n_gate.bottom, precharge_n_gate.right, PRECHARGE_UB_Y + 0.085)
-    li(cell, connect_gate.left, PRECHARGE_UB_Y - 0.085, connect_gate.right, connect_gate.top)
-    for gate in (precharge_n_gate, connect_gate):
-        mcon(cell, gate.center().x, PRECHARGE_UB_Y)
-    line(cell, precharge_n_gate.center().x, PRECHARGE_TRUNK_X, PRECHARGE_UB_Y)
-    via(cell, PRECHARGE_TRUNK_X, PRECHARGE_UB_Y, "met1", "met2")
-
-    # precharge_n: XMprecharge_p gate
-    mcon(cell, precharge_p_gate.center().x, PRECHARGE_N_UB_Y)
-    line(cell, precharge_p_gate.center().x, PRECHARGE_N_TRUNK_X, PRECHARGE_N_UB_Y)
-    via(cell, PRECHARGE_N_TRUNK_X, PRECHARGE_N_UB_Y, "met1", "met2")
-
-    # startup: XMfilter_start gate
-    mcon(cell, start_gate.center().x, STARTUP_UB_Y)
-    line(cell, start_gate.center().x, STARTUP_X, STARTUP_UB_Y)
-    via(cell, STARTUP_X, STARTUP_UB_Y, "met1", "met2")
-
-
-def wire_supplies(cell, groups):
-    """Rails on met1 and the taps tied to them."""
-    hwire(cell, "met1", 0, RIGHT, middle(TOP_TAP), MET1)
-    port(cell, "met1", 1.0, middle(TOP_TAP), "vdda")
-    hwire(cell, "met1", 0, RIGHT, middle(LOGIC_TAP), MET1)
-    for span, step in ((BOTTOM_TAP, 1.0), (TOP_TAP, 1.0), (LOGIC_TAP, 1.0)):
-        x = 0.4
-        while x < RIGHT - 0.3:
-            mcon(cell, x, middle(span))
-            x += step
-
-    # vssa: the logic tap and the filter bias tap down to the bottom rail
-    x = VSSA_X
-    vwire(cell, "met2", x, middle(BOTTOM_TAP) - 0.16, middle(LOGIC_TAP) + 0.16, MET2)
-    for y in (middle(BOTTOM_TAP), middle(LOGIC_TAP)):
-        via(cell, x, y, "met1", "met2")
-    via(cell, x, middle(FILTER_TAP), "li1", "met2")
-
-    # the stage 2 tap down to the rail, through a via stack of the capacitor's plate
-    vwire(cell, "met2", STAGE_TAP_X, middle(BOTTOM_TAP) - 0.16, middle(STAGE_TAP) + 0.16, MET2)
-    via(cell, STAGE_TAP_X, middle(STAGE_TAP), "li1", "met2")
-
-    # vdda: the middle tap and the taps under the long sources and the filter mirror
-    trunk(cell, VDDA_X, middle(MIDDLE_TAP), middle(TOP_TAP))
-    via(cell, VDDA_X, middle(TOP_TAP), "met1", "met2")
-    for x, span in ((MIRROR_TAP_X, MIRROR_TAP), (SOURCE_TAP_X, SOURCE_TAP)):
-        via(cell, x, middle(span), "li1", "met2")
-        trunk(cell, x, middle(span), middle(TOP_TAP))
-        via(cell, x, middle(TOP_TAP), "met1", "met2")
 
 
 def segment(cell, x1, x2, y):
@@ -1004,89 +621,6 @@ def wire_logic(cell, groups):
     segment(cell, min(xs), max(xs), t2)
 
 
-def wire_exits(cell, groups):
-    """precharge and precharge_n from the logic band down to the switches and the limiter."""
-    logic = groups["logic"]
-    t1, t4 = TRACKS[0], TRACKS[3]
-
-    # precharge straight down from the buffer's drain
-    x = logic["hold"]["p"].terminals[-1].center().x
-    assert abs(x - PRECHARGE_TRUNK_X) < 0.01
-    via(cell, x, t1, "li1", "met2")
-    trunk(cell, x, PRECHARGE_UB_Y, t1)
-    via(cell, x, PRECHARGE_LT_Y, "met1", "met2")
-    line(cell, PRECHARGE_X, x, PRECHARGE_LT_Y)
-    via(cell, PRECHARGE_X, PRECHARGE_LT_Y, "met1", "met2")
-    trunk(cell, PRECHARGE_X, PRECHARGE_Y, PRECHARGE_LT_Y)
-
-    # precharge_n over to a free column, then down
-    x = logic["hold_n"]["p"].terminals[-1].center().x
-    mcon(cell, x, t4)
-    segment(cell, PRECHARGE_N_TRUNK_X, x, t4)
-    via(cell, PRECHARGE_N_TRUNK_X, t4, "met1", "met2")
-    trunk(cell, PRECHARGE_N_TRUNK_X, PRECHARGE_N_UB_Y, t4)
-    via(cell, PRECHARGE_N_TRUNK_X, PRECHARGE_N_LT_Y, "met1", "met2")
-    hold, hold_gate = groups["limit_mirror"][1]
-    tap_to(cell, hold_gate, PRECHARGE_N_LT_Y)
-    mcon(cell, hold_gate.center().x, PRECHARGE_N_LT_Y)
-    line(cell, hold_gate.center().x, PRECHARGE_N_TRUNK_X, PRECHARGE_N_LT_Y)
-
-    # pbias, which the comparator does not use
-    vwire(cell, "met2", 0.3, PBIAS_Y - 0.25, PBIAS_Y + 0.25, MET2)
-    port(cell, "met2", 0.3, PBIAS_Y, "pbias")
-
-
-def draw_capacitors(cell):
-    """XCbaseline over the leaf and XCdrive above it, both on one vssa bottom plate."""
-    top, bottom = mim(cell, *BASELINE)
-    drive_top, drive_bottom = mim(cell, *DRIVE_CAP)
-
-    # bottom plates joined, and down to the vssa rail with every via2 clear of the capm
-    rect(cell, "met3", drive_bottom.left - 1.3, bottom.top, drive_bottom.right + 1.2, drive_bottom.bottom + 0.7)
-    rect(cell, "met3", bottom.left, BOTTOM_TAP[0], bottom.right, bottom.bottom)
-    for x in PLATE_VIAS:
-        via(cell, x, middle(BOTTOM_TAP), "met1", "met3")
-
-    # vbl from the top plate out to the left of the capm, down onto the vbl line
-    x, y = VBL_EXIT
-    rect(cell, "met4", x - 0.25, y - 0.25, top.left + 0.5, y + 0.25)
-    via(cell, x, y, "met1", "met4")
-    line(cell, x, VOUT_X, y)
-
-    # drive from XCdrive's top plate out to its left, onto the drive trunk
-    x, y = DRIVE_EXIT
-    rect(cell, "met4", x - 0.25, y - 0.25, drive_top.left + 0.5, y + 0.25)
-    via(cell, x, y, "met2", "met4")
-    rect(cell, "met2", x - 0.185, y - 0.185, DRIVE_X + 0.15, y + 0.185)
-
-
-def draw_supplies(cell, groups):
-    tap(cell, "substrate", 0.1, BOTTOM_TAP[0], RIGHT - 0.1, BOTTOM_TAP[1])
-    hwire(cell, "met1", 0, RIGHT, middle(BOTTOM_TAP), MET1)
-    label(cell, "met1", 1.0, middle(BOTTOM_TAP), "vssa")
-    column = tap(cell, "substrate", LEFT_TAP[0], BOTTOM_TAP[1], LEFT_TAP[1], 15.0)
-    rect(cell, "li1", column.left, BOTTOM_TAP[1] - 0.12, column.right, column.bottom)
-    tap(cell, "substrate", 4.2, STAGE_TAP[0], 13.8, STAGE_TAP[1])
-    tap(cell, "substrate", BIAS_X - 0.1, FILTER_TAP[0], BIAS_X + 13.4, FILTER_TAP[1])
-    tap(cell, "substrate", 0.1, LOGIC_TAP[0], RIGHT - 0.1, LOGIC_TAP[1])
-
-    # well taps under the top rail, C, the long sources and the filter mirror
-    sources = groups["sources"].units
-    tap(cell, "well", 0.1, TOP_TAP[0], RIGHT - 0.1, TOP_TAP[1])
-    tap(cell, "well", 0.55, MIDDLE_TAP[0], 14.0, MIDDLE_TAP[1])
-    tap(cell, "well", sources[0].diffusion.left, SOURCE_TAP[0], sources[-1].diffusion.right, SOURCE_TAP[1])
-    tap(cell, "well", 14.3, MIRROR_TAP[0], 22.1, MIRROR_TAP[1])
-
-    # one n-well over every PMOS group
-    rect(cell, "nwell", -0.08, MIRROR[1] - 0.18, 14.56, LOGIC_P_Y + 1.18)
-    rect(cell, "nwell", 14.04, SWITCH_P_Y - 0.18, RIGHT + 0.08, LOGIC_P_Y + 1.18)
-    rect(cell, "nwell", sources[0].diffusion.left - 0.18, SOURCE_TAP[0] - 0.18, RIGHT + 0.08, TOP_TAP[1])
-
-    # n implant over the stage 1 and filter pair columns
-    rect(cell, "nsdm", TAIL_X - 0.125, COLUMN_Y - 0.125, FILTER_X + 4.58 + 0.125, COLUMN_Y + 15.775 + 0.125)
-    return column
-
-
 def merge_npc(cell):
     """Fill every npc gap under the kit's 0.27 um spacing."""
     index = cell.layout().layer(95, 20)
@@ -1097,36 +631,548 @@ def merge_npc(cell):
     cell.shapes(index).insert(merged)
 
 
-def draw_comparator(layout):
-    cell = layout.create_cell("comparator")
-    groups = {}
-    groups["tail"] = draw_tail(cell)
-    groups["pair"] = draw_pair(cell)
-    groups["filter_pair"] = draw_filter_pair(cell)
-    groups["filter_bias"] = draw_filter_bias(cell)
-    groups["cascode"] = draw_cascode(cell)
-    groups["stage2"] = draw_stage2(cell)
-    groups["mirror"] = draw_mirror(cell)
-    groups["limit"] = draw_limit(cell)
-    groups["limit_mirror"] = draw_limit_mirror(cell)
-    groups["switches"] = draw_switches(cell)
-    groups["filter_mirror"] = draw_filter_mirror(cell)
-    left = groups["filter_mirror"].gate_contacts[1].right + SOURCE_GAP - 0.405
-    groups["sources"], groups["sources_gate"] = draw_sources(cell, left)
-    groups["local"], groups["local_gate"] = draw_local(cell)
-    groups["hysteresis_off"] = draw_hysteresis_off(cell)
-    groups["logic"] = draw_logic(cell)
+def wire_columns(cell, groups, left_tap):
+    """Sources and drains of the tail column, the filter pair's sources and dummies, and nbias."""
+    tail, filter_pair = groups["tail"], groups["filter_pair"]
+
+    # tail sources to the tap column
+    for unit in tail.units:
+        reach(cell, unit.terminals[0], left_tap.left)
+
+    # tail drains of XMtail1 to 8 joined, out to the pair's sources
+    drains = [unit.terminals[1] for unit in tail.units[1:]]
+    x = drains[0].center().x
+    li(cell, drains[0].left, min(d.bottom for d in drains), drains[0].right, max(d.top for d in drains))
+    via(cell, x, TAIL_Y, "li1", "met1")
+    line(cell, x, TAIL_X2, TAIL_Y)
+    via(cell, TAIL_X2, TAIL_Y, "met1", "met2")
+    trunk(cell, TAIL_X2, TAIL_Y, TAIL_PAIR_Y)
+    via(cell, TAIL_X2, TAIL_PAIR_Y, "met1", "met2")
+    device = groups["pair"][0]
+    for terminal in (device.terminals[1], device.terminals[3]):
+        mcon(cell, terminal.center().x, TAIL_PAIR_Y)
+    line(cell, TAIL_X2, device.terminals[3].center().x, TAIL_PAIR_Y)
+
+    # nbias from the bottom tie to the left edge
+    tie = min(tail.gate_contacts, key=lambda box: box.bottom)
+    mcon(cell, 1.2, NBIAS_Y)
+    hwire(cell, "met1", 0.1, 1.36, NBIAS_Y, 0.23)
+    via(cell, 0.3, NBIAS_Y, "met1", "met2")
+    vwire(cell, "met2", 0.3, NBIAS_Y - 0.25, NBIAS_Y + 0.25, MET2)
+    port(cell, "met2", 0.3, NBIAS_Y, "nbias")
+    assert tie.bottom < NBIAS_Y < tie.top
+
+    # filter pair sources joined for filter_tail, and onto the filter tail bus
+    sources = [unit.terminals[0] for unit in filter_pair.units]
+    li(cell, sources[0].left, sources[0].bottom, sources[0].right, sources[-1].top)
+    mcon(cell, sources[0].center().x, BIAS_BUS["t"])
+
+    # filter pair dummies to vssa: the bottom one onto the bottom tap, the top one down a trunk
+    bottom, top = sorted(filter_pair.dummies, key=lambda box: box.bottom)
+    li(cell, bottom.left, BOTTOM_TAP[1] - 0.12, bottom.right, bottom.bottom)
+    via(cell, TIE_X, top.center().y, "li1", "met2")
+    vwire(cell, "met2", TIE_X, middle(BOTTOM_TAP) - 0.16, top.center().y + 0.16, SIGNAL)
+    via(cell, TIE_X, middle(BOTTOM_TAP), "met1", "met2")
+
+
+def wire_filter_pair(cell, groups):
+    """vbl, filter_in, filter_load and vdda of the filter pair."""
+    filter_pair = groups["filter_pair"]
+
+    # vbl: XMfilter_output1's drain onto its gate contact, then up to the stage 1 pair
+    drain = filter_pair.units[1].terminals[1]
+    gate = filter_pair.contacts["B"][0]
+    li(cell, drain.left, drain.bottom, drain.right, gate.top)
+    li(cell, drain.left, gate.bottom, gate.left, gate.top)
+    li(cell, gate.left, gate.bottom, VBL_X + 0.1, gate.top)
+    via(cell, VBL_X, gate.center().y, "li1", "met2")
+    trunk(cell, VBL_X, gate.center().y, groups["pair"][2].center().y, SIGNAL)
+    via(cell, VBL_X, VBL_Y, "met1", "met2")
+    line(cell, VBL_EXIT[0], SWITCH_X + 1.81, VBL_Y)
+
+    # filter_in: both XMfilter_input gates, up to XMlimit and across to the hold switches
+    contacts = filter_pair.contacts["A"]
+    for contact in contacts:
+        via(cell, FILTER_IN_X, contact.center().y, "li1", "met2")
+    trunk(cell, FILTER_IN_X, contacts[0].center().y, FILTER_IN_TOP_Y)
+    for y in (FILTER_IN_Y, FILTER_IN_TOP_Y):
+        via(cell, FILTER_IN_X, y, "met1", "met2")
+    limit = groups["limit"][0]
+    source = limit.terminals[1]
+    mcon(cell, source.center().x, FILTER_IN_TOP_Y)
+    li(cell, source.left, source.bottom, source.right, FILTER_IN_TOP_Y + 0.085)
+    line(cell, source.center().x, FILTER_IN_X, FILTER_IN_TOP_Y)
+    line(cell, FILTER_IN_X, HOLD_IN_X, FILTER_IN_Y)
+
+    # filter_load from XMfilter_input1 to the filter mirror
+    drain = filter_pair.units[0].terminals[1]
+    mcon(cell, drain.center().x, FILTER_LOAD_Y)
+    line(cell, drain.center().x, FILTER_LOAD_X, FILTER_LOAD_Y)
+    via(cell, FILTER_LOAD_X, FILTER_LOAD_Y, "met1", "met2")
+    dummy_drain = 11.425
+    trunk(cell, FILTER_LOAD_X, FILTER_LOAD_Y, dummy_drain)
+    via(cell, FILTER_LOAD_X, dummy_drain, "li1", "met2")
+
+    # vdda for XMfilter_input2 and XMfilter_output2, up to the middle tap
+    upper, lower = filter_pair.units[3].terminals[1], filter_pair.units[2].terminals[1]
+    li(cell, lower.left, lower.bottom, lower.right, upper.top)
+    via(cell, lower.center().x, 12.3, "li1", "met2")
+    hwire(cell, "met2", VDDA_X, lower.center().x, 12.3, 0.32)
+    trunk(cell, VDDA_X, 12.3, middle(MIDDLE_TAP))
+    via(cell, VDDA_X, middle(MIDDLE_TAP), "li1", "met2")
+
+
+def wire_pair(cell, groups):
+    """decision and load between the pair and its mirror, vout and vbl onto the pair's pads."""
+    device, inputs, baseline = groups["pair"]
+    mirror = groups["mirror"]
+    terminals = device.terminals
+
+    # decision: the middle drain straight up onto the copy units' drains
+    first, second = mirror.units[1].terminals[0], mirror.units[2].terminals[0]
+    middle_drain = terminals[2]
+    li(cell, middle_drain.left, middle_drain.top, middle_drain.right, first.top)
+    li(cell, first.left, first.bottom, second.right, first.top)
+
+    # load: the outer drains up and in to the load units, which are diodes
+    for drain, index in ((terminals[0], 0), (terminals[4], 3)):
+        strip = mirror.units[index].terminals[0]
+        x = strip.center().x
+        li(cell, drain.left, drain.top, drain.right, LOAD_Y + 0.085)
+        li(cell, min(drain.left, x - 0.085), LOAD_Y - 0.085, max(drain.right, x + 0.085), LOAD_Y + 0.085)
+        li(cell, x - 0.085, LOAD_Y - 0.085, x + 0.085, strip.top)
+        diode(cell, mirror, index, 0)
+
+    # mirror sources and dummies to the middle tap
+    for unit in mirror.units:
+        stub(cell, unit.terminals[1], MIDDLE_TAP[0] + 0.12)
+    for tie in mirror.dummies:
+        li(cell, tie.left, tie.top, tie.right, MIDDLE_TAP[0] + 0.12)
+
+    # vout: top edge down to the A pad, with XMlimit's drain beside it
+    y = inputs.center().y
+    vwire(cell, "met2", VOUT_X, y - 0.16, TOP, SIGNAL)
+    port(cell, "met2", VOUT_X, TOP - 0.3, "vout")
+    via(cell, VOUT_X, y, "li1", "met2")
+    limit = groups["limit"][0]
+    drain = limit.terminals[0]
+    li(cell, drain.left, drain.top, drain.right, inputs.top)
+    li(cell, drain.left, inputs.bottom, inputs.left, inputs.top)
+
+    # vbl onto the B pad
+    y = baseline.center().y
+    via(cell, VBL_PAD, y, "li1", "met1")
+    line(cell, VBL_X, VBL_PAD, y)
+    via(cell, VBL_X, y, "met1", "met2")
+
+
+def wire_cluster(cell, groups):
+    """The decision bus, sum, vref, drive, level, hysteresis and the supplies of the cluster."""
+    cluster = groups["cluster"]
+    cascode, cascode_pads = cluster["cascode"]
+    amplifier, amplifier_pad = cluster["amplifier"]
+    follower, bridge = cluster["follower"]
+    clamp, _ = cluster["clamp"]
+    switch, switch_pad = cluster["hysteresis_on"]
+    shifter, shifter_gate = groups["level_n"]
+    off, off_gate = groups["hysteresis_off"]
+    device = groups["pair"][0]
+
+    # decision bus from the cluster to the pair's middle drain
+    y = DECISION_Y
+    stub(cell, cascode.terminals[1], y + 0.085)
+    for terminal in (switch.terminals[0], clamp.terminals[0], follower.terminals[1]):
+        stub(cell, terminal, y - 0.085)
+    xs = [cascode.terminals[1].center().x, clamp.terminals[0].center().x, amplifier_pad.center().x,
+          follower.terminals[1].center().x, device.terminals[2].center().x]
+    for x in xs:
+        mcon(cell, x, y)
+    line(cell, min(xs), max(xs), y)
+
+    # sum from the bottom edge to the cascode's sources
+    for terminal in (cascode.terminals[0], cascode.terminals[2]):
+        mcon(cell, terminal.center().x, SUM_Y)
+    line(cell, cascode.terminals[0].center().x, SUM_X, SUM_Y)
+    via(cell, SUM_X, SUM_Y, "met1", "met2")
+    vwire(cell, "met2", SUM_X, 0, SUM_Y + 0.16, MET2)
+    port(cell, "met2", SUM_X, 0.3, "sum")
+
+    # vref: left edge up to the cascode's gate, and the line across the leaf
+    pad = cascode_pads[0]
+    vwire(cell, "met2", VREF_X, VREF_Y - 0.16, pad.center().y + 0.16, MET2)
+    port(cell, "met2", VREF_X, VREF_PORT_Y, "vref")
+    via(cell, VREF_X, VREF_Y, "met1", "met2")
+    via(cell, VREF_X, pad.center().y, "li1", "met2")
+    line(cell, VREF_X, VREF_CHAIN_X, VREF_Y)
+
+    # sources of the amplifier and XMlevel_n to the cluster tap
+    stub(cell, amplifier.terminals[0], CLUSTER_TAP[1] - 0.12)
+    stub(cell, shifter.terminals[0], CLUSTER_TAP[1] - 0.12)
+
+    # drive: amplifier drain, clamp source, follower gates, XMlevel_n's gate, XMhysteresis_off,
+    # the drive PMOS and XCdrive
+    drain = amplifier.terminals[1]
+    mcon(cell, drain.center().x, AMPLIFIER_DRAIN_Y)
+    line(cell, drain.center().x, DRIVE_X, AMPLIFIER_DRAIN_Y)
+    via(cell, DRIVE_X, AMPLIFIER_DRAIN_Y, "met1", "met2")
+    source = clamp.terminals[1]
+    li(cell, source.left, source.top, source.right, bridge.top)
+    mcon(cell, bridge.center().x, DRIVE_Y)
+    line(cell, bridge.center().x, DRIVE_X, DRIVE_Y)
+    via(cell, DRIVE_X, DRIVE_Y, "met1", "met2")
+    via(cell, DRIVE_X, shifter_gate.center().y, "li1", "met2")
+    via(cell, DRIVE_X, off.terminals[0].center().y, "li1", "met2")
+    li(cell, off.terminals[0].left, off.terminals[0].bottom, DRIVE_X + 0.085, off.terminals[0].top)
+    trunk(cell, DRIVE_X, shifter_gate.center().y, DRIVE_EXIT[1], SIGNAL)
+
+    # level: XMlevel_n's drain up a trunk to the level line, which reaches both hysteresis switches
+    # and the level trunk to the local row and the logic
+    drain = shifter.terminals[1]
+    via(cell, LEVEL_TRUNK_X, drain.center().y, "li1", "met2")
+    trunk(cell, LEVEL_TRUNK_X, drain.center().y, LEVEL_Y, SIGNAL)
+    via(cell, LEVEL_TRUNK_X, LEVEL_Y, "met1", "met2")
+    tap_to(cell, switch_pad, LEVEL_Y)
+    mcon(cell, switch_pad.center().x, LEVEL_Y)
+    li(cell, off_gate.left, LEVEL_Y - 0.085, off_gate.right, off_gate.top)
+    mcon(cell, off_gate.center().x, LEVEL_Y)
+    line(cell, switch_pad.center().x, LEVEL_X, LEVEL_Y)
+    via(cell, LEVEL_X, LEVEL_Y, "met1", "met2")
+
+    # hysteresis: XMhysteresis_on's source up to the hysteresis line, XMhysteresis_off's source on it
+    source = switch.terminals[1]
+    via(cell, HYSTERESIS_X, source.center().y, "li1", "met2")
+    trunk(cell, HYSTERESIS_X, source.center().y, HYSTERESIS_Y, SIGNAL)
+    via(cell, HYSTERESIS_X, HYSTERESIS_Y, "met1", "met2")
+    top = off.terminals[1]
+    mcon(cell, top.center().x, HYSTERESIS_Y)
+
+    # follower drains up to the middle tap
+    for terminal in (follower.terminals[0], follower.terminals[2]):
+        stub(cell, terminal, MIDDLE_TAP[0] + 0.12)
+
+
+def wire_limiter(cell, groups):
+    """XMlimit's gate, the limiter bias and the hold switches."""
+    limit, limit_pad = groups["limit"]
+    chain, pads = groups["chain"]
+    pair = groups["limit_mirror"]
+    hold_n, hold_n_gate = groups["hold"]["n"]
+    hold_p, hold_p_gate = groups["hold"]["p"]
+
+    # limit_gate: XMlimit's gate, the replica's gate and drain and XMlimit_copy's drain
+    mcon(cell, limit_pad.center().x, LIMIT_GATE_Y)
+    line(cell, limit_pad.center().x, LIMIT_GATE_X, LIMIT_GATE_Y)
+    via(cell, LIMIT_GATE_X, LIMIT_GATE_Y, "met1", "met2")
+    t0, t1, t2 = chain.terminals
+    copy = pair.units[1].terminals[0]
+    li(cell, t1.left, t1.top, t1.right, copy.bottom)
+    li(cell, pads[0].left, pads[0].bottom, t1.right, pads[0].top)
+    y = copy.center().y
+    via(cell, LIMIT_GATE_X, y, "li1", "met2")
+    trunk(cell, LIMIT_GATE_X, y, LIMIT_GATE_Y, SIGNAL)
+
+    # limit_mirror: the limit sinks' bus up and across to XMlimit_diode
+    via(cell, LIMIT_X, BIAS_BUS["s"], "met1", "met2")
+    trunk(cell, LIMIT_X, BIAS_BUS["s"], LIMIT_MIRROR_Y)
+    via(cell, LIMIT_X, LIMIT_MIRROR_Y, "met1", "met2")
+    drain = pair.units[0].terminals[0]
+    li(cell, drain.center().x - 0.085, drain.bottom, drain.center().x + 0.085, LIMIT_MIRROR_Y + 0.085)
+    mcon(cell, drain.center().x, LIMIT_MIRROR_Y)
+    line(cell, LIMIT_X, drain.center().x, LIMIT_MIRROR_Y)
+    diode(cell, pair, 0, 0)
+
+    # sources of the limit mirror to the tap under the filter mirror, vssa for XMlimit_off
+    for unit in pair.units:
+        stub(cell, unit.terminals[1], MIRROR_TAP[0] + 0.12)
+    stub(cell, t2, FILTER_TAP[1] - 0.12)
+
+    # vref: the replica's source over to a trunk up to the vref line
+    mcon(cell, t0.center().x, t0.center().y)
+    line(cell, VREF_CHAIN_X, t0.center().x, t0.center().y)
+    via(cell, VREF_CHAIN_X, t0.center().y, "met1", "met2")
+    trunk(cell, VREF_CHAIN_X, t0.center().y, VREF_Y, SIGNAL)
+    via(cell, VREF_CHAIN_X, VREF_Y, "met1", "met2")
+
+    # precharge: XMlimit_off's gate up to the precharge line
+    via(cell, PRECHARGE_CHAIN_X, pads[1].center().y, "li1", "met2")
+    trunk(cell, PRECHARGE_CHAIN_X, pads[1].center().y, PRECHARGE_UB_Y, SIGNAL)
+    via(cell, PRECHARGE_CHAIN_X, PRECHARGE_UB_Y, "met1", "met2")
+
+    # hold switches: filter_in on the outer terminals, vref between them, gates on the buffers' lines
+    low, high = hold_n.terminals[1], hold_p.terminals[0]
+    x = low.center().x
+    li(cell, x - 0.085, low.bottom, x + 0.085, high.top)
+    mcon(cell, x, high.center().y)
+    rect(cell, "met1", x - 0.145, high.center().y - 0.115, x + 0.145, VREF_Y)
+    bottom, top = hold_n.terminals[0], hold_p.terminals[1]
+    via(cell, HOLD_IN_X, bottom.center().y, "li1", "met2")
+    stub(cell, top, HOLD_IN_TOP_Y + 0.085)
+    via(cell, HOLD_IN_X, HOLD_IN_TOP_Y, "li1", "met2")
+    trunk(cell, HOLD_IN_X, bottom.center().y, HOLD_IN_TOP_Y, SIGNAL)
+    li(cell, hold_n_gate.left, hold_n_gate.bottom, hold_n_gate.right, PRECHARGE_UB_Y + 0.085)
+    mcon(cell, hold_n_gate.center().x, PRECHARGE_UB_Y)
+    li(cell, hold_p_gate.left, hold_p_gate.bottom, hold_p_gate.right, PRECHARGE_N_UB_Y + 0.085)
+    mcon(cell, hold_p_gate.center().x, PRECHARGE_N_UB_Y)
+
+
+def wire_pmos(cell, groups):
+    """The local line, the local row's drains, the long sources, the filter mirror and the filter switches."""
+    local = groups["local"]
+    sources = groups["sources"]
+    mirror = groups["filter_mirror"]
+    switches = groups["switches"]
+
+    # local line: XMlocal_diode onto the band contact, both up to XMlocal_sink's drain
+    gate = groups["local_gate"]
+    diode_drain = local.units[0].terminals[0]
+    li(cell, gate.left, LOCAL_STRAP_Y - 0.085, gate.right, gate.top)
+    reach(cell, diode_drain, gate.left)
+    mcon(cell, gate.center().x, LOCAL_STRAP_Y)
+    line(cell, gate.center().x, LOCAL_X2, LOCAL_STRAP_Y)
+    via(cell, LOCAL_X2, LOCAL_STRAP_Y, "met1", "met2")
+    tail = groups["tail"]
+    drain = tail.units[0].terminals[1]
+    via(cell, drain.center().x, LOCAL_Y, "li1", "met2")
+    trunk(cell, LOCAL_X2, LOCAL_Y, LOCAL_STRAP_Y)
+    contact = groups["sources_gate"]
+    line(cell, LOCAL_X2, contact.center().x, LOCAL_Y)
+    via(cell, contact.center().x, LOCAL_Y, "met1", "met2")
+    trunk(cell, contact.center().x, LOCAL_Y, contact.center().y)
+    via(cell, contact.center().x, contact.center().y, "li1", "met2")
+    for unit in local.units:
+        stub(cell, unit.terminals[1], TOP_TAP[0] + 0.12)
+
+    # drive: XMdrive1 and 2 joined onto the drive trunk
+    first, second = local.units[1].terminals[0], local.units[2].terminals[0]
+    li(cell, first.left, first.bottom, second.right, first.top)
+    via(cell, DRIVE_X, first.center().y, "li1", "met2")
+
+    # level: XMlevel_p1 to 3 joined onto the level trunk, up to the logic
+    first, last = local.units[3].terminals[0], local.units[5].terminals[0]
+    li(cell, first.left, first.bottom, last.right, first.top)
+    via(cell, LEVEL_X, first.center().y, "li1", "met2")
+    trunk(cell, LEVEL_X, LEVEL_Y, TRACKS[0], SIGNAL)
+
+    # long sources: reference chain from vdda at the bottom to filter_bias, hysteresis chain
+    units = sources.units
+    for a, b, end in ((0, 1, 1), (1, 2, 0), (2, 3, 1), (4, 5, 0)):
+        first, second = units[a].terminals[end], units[b].terminals[end]
+        li(cell, first.right, first.bottom, second.left, first.top)
+    stub(cell, units[3].terminals[0], SOURCE_TAP[1] - 0.12)
+    stub(cell, units[4].terminals[1], TOP_TAP[0] + 0.12)
+    bottom = units[0].terminals[0]
+    via(cell, bottom.center().x, bottom.center().y, "li1", "met2")
+    trunk(cell, bottom.center().x, BIAS_BUS["d"], bottom.center().y)
+    via(cell, bottom.center().x, BIAS_BUS["d"], "met1", "met2")
+    top = units[5].terminals[1]
+    via(cell, top.center().x, top.center().y, "li1", "met2")
+    trunk(cell, top.center().x, HYSTERESIS_Y, top.center().y)
+    via(cell, top.center().x, HYSTERESIS_Y, "met1", "met2")
+    line(cell, HYSTERESIS_X, top.center().x, HYSTERESIS_Y)
+
+    # filter mirror: sources up, load units onto the dummies' ties, copy units to XMfilter_connect
+    for unit in mirror.units:
+        stub(cell, unit.terminals[1], TOP_TAP[0] + 0.12)
+    for index, side in ((0, -1), (3, 1)):
+        strip = mirror.units[index].terminals[0]
+        li(cell, strip.left - 0.27 if side < 0 else strip.left, strip.bottom,
+           strip.right + 0.27 if side > 0 else strip.right, strip.top)
+    first, second = mirror.units[1].terminals[0], mirror.units[2].terminals[0]
+    li(cell, first.left, first.bottom, second.right, first.top)
+    x = FILTER_OUT_X
+    via(cell, x, first.center().y, "li1", "met2")
+    connect, connect_gate = switches["filter_connect"]
+    out = connect.terminals[1]
+    li(cell, out.left, out.bottom, out.right, FILTER_OUT_Y + 0.085)
+    trunk(cell, x, FILTER_OUT_Y, first.center().y)
+    via(cell, x, FILTER_OUT_Y, "met1", "met2")
+    line(cell, out.center().x, x, FILTER_OUT_Y)
+    mcon(cell, out.center().x, FILTER_OUT_Y)
+
+    # switches: vbl between them, vref on the left, filter_load and vssa for XMfilter_start
+    precharge_n, precharge_n_gate = switches["precharge_n"]
+    precharge_p, precharge_p_gate = switches["precharge_p"]
+    start, start_gate = switches["filter_start"]
+    stub(cell, precharge_n.terminals[1], VBL_Y + 0.085)
+    for terminal in (precharge_p.terminals[0], connect.terminals[0]):
+        stub(cell, terminal, VBL_Y - 0.085)
+    mcon(cell, precharge_n.terminals[1].center().x, VBL_Y)
+    mcon(cell, connect.terminals[0].center().x, VBL_Y)
+    low, high = precharge_n.terminals[0], precharge_p.terminals[1]
+    li(cell, VREF_SWITCH_X - 0.085, low.bottom, VREF_SWITCH_X + 0.085, high.top)
+    reach(cell, low, VREF_SWITCH_X)
+    reach(cell, high, VREF_SWITCH_X)
+    mcon(cell, VREF_SWITCH_X, VREF_Y)
+    stub(cell, start.terminals[0], FILTER_TAP[1] - 0.12)
+    top = start.terminals[1]
+    mcon(cell, top.center().x, top.center().y)
+    line(cell, FILTER_LOAD_X, top.center().x, top.center().y)
+    via(cell, FILTER_LOAD_X, top.center().y, "met1", "met2")
+
+    # precharge: XMprecharge_n and XMfilter_connect gates, down from the logic
+    li(cell, precharge_n_gate.left, precharge_n_gate.bottom, precharge_n_gate.right, PRECHARGE_UB_Y + 0.085)
+    li(cell, connect_gate.left, PRECHARGE_UB_Y - 0.085, connect_gate.right, connect_gate.top)
+    for gate in (precharge_n_gate, connect_gate):
+        mcon(cell, gate.center().x, PRECHARGE_UB_Y)
+    line(cell, precharge_n_gate.center().x, PRECHARGE_TRUNK_X, PRECHARGE_UB_Y)
+    via(cell, PRECHARGE_TRUNK_X, PRECHARGE_UB_Y, "met1", "met2")
+
+    # precharge_n: XMprecharge_p gate
+    tap_to(cell, precharge_p_gate, PRECHARGE_N_UB_Y)
+    mcon(cell, precharge_p_gate.center().x, PRECHARGE_N_UB_Y)
+    line(cell, precharge_p_gate.center().x, PRECHARGE_N_TRUNK_X, PRECHARGE_N_UB_Y)
+    via(cell, PRECHARGE_N_TRUNK_X, PRECHARGE_N_UB_Y, "met1", "met2")
+
+    # startup: XMfilter_start gate
+    mcon(cell, start_gate.center().x, STARTUP_UB_Y)
+    line(cell, start_gate.center().x, STARTUP_X, STARTUP_UB_Y)
+    via(cell, STARTUP_X, STARTUP_UB_Y, "met1", "met2")
+
+
+def wire_supplies(cell, groups):
+    """Rails on met1 and the taps tied to them."""
+    hwire(cell, "met1", 0, RIGHT, middle(TOP_TAP), MET1)
+    port(cell, "met1", 1.0, middle(TOP_TAP), "vdda")
+    hwire(cell, "met1", 0, RIGHT, middle(LOGIC_TAP), MET1)
+    for span, step in ((BOTTOM_TAP, 1.0), (TOP_TAP, 1.0), (LOGIC_TAP, 1.0)):
+        x = 0.4
+        while x < RIGHT - 0.3:
+            mcon(cell, x, middle(span))
+            x += step
+
+    # vssa: the logic tap and the filter bias tap down to the bottom rail
+    x = VSSA_X
+    vwire(cell, "met2", x, middle(BOTTOM_TAP) - 0.16, middle(LOGIC_TAP) + 0.16, MET2)
+    for y in (middle(BOTTOM_TAP), middle(LOGIC_TAP)):
+        via(cell, x, y, "met1", "met2")
+    via(cell, x, middle(FILTER_TAP), "li1", "met2")
+
+    # vdda: the middle tap and the taps under the long sources and the filter mirror
+    trunk(cell, VDDA_X, middle(MIDDLE_TAP), middle(TOP_TAP))
+    via(cell, VDDA_X, middle(TOP_TAP), "met1", "met2")
+    for x, span in ((MIRROR_TAP_X, MIRROR_TAP), (SOURCE_TAP_X, SOURCE_TAP)):
+        via(cell, x, middle(span), "li1", "met2")
+        trunk(cell, x, middle(span), middle(TOP_TAP))
+        via(cell, x, middle(TOP_TAP), "met1", "met2")
+
+
+def wire_exits(cell, groups):
+    """precharge and precharge_n from the logic band down to the switches and the limiter."""
+    logic = groups["logic"]
+    t1, t4 = TRACKS[0], TRACKS[3]
+
+    # precharge straight down from the buffer's drain
+    x = logic["hold"]["p"].terminals[-1].center().x
+    assert abs(x - PRECHARGE_TRUNK_X) < 0.01
+    via(cell, x, t1, "li1", "met2")
+    trunk(cell, x, PRECHARGE_UB_Y, t1)
+
+    # precharge_n over to a free column, then down
+    x = logic["hold_n"]["p"].terminals[-1].center().x
+    mcon(cell, x, t4)
+    segment(cell, PRECHARGE_N_TRUNK_X, x, t4)
+    via(cell, PRECHARGE_N_TRUNK_X, t4, "met1", "met2")
+    trunk(cell, PRECHARGE_N_TRUNK_X, PRECHARGE_N_UB_Y, t4)
+
+    # pbias, which the comparator does not use
+    vwire(cell, "met2", 0.3, PBIAS_Y - 0.25, PBIAS_Y + 0.25, MET2)
+    port(cell, "met2", 0.3, PBIAS_Y, "pbias")
+
+
+def draw_capacitors(cell):
+    """XCbaseline over the leaf on the bottom rail, XCdrive over the local row on the logic tap's rail."""
+    top, bottom = mim(cell, *BASELINE)
+    drive_top, drive_bottom = mim(cell, *DRIVE_CAP)
+
+    # bottom plates down to the vssa rails, with every via2 clear of the capm
+    rect(cell, "met3", bottom.left, BOTTOM_TAP[0], bottom.right, bottom.bottom)
+    for x in PLATE_VIAS:
+        via(cell, x, middle(BOTTOM_TAP), "met1", "met3")
+    x = middle((drive_bottom.left, drive_bottom.right))
+    rect(cell, "met3", x - 0.25, drive_bottom.top, x + 0.25, middle(LOGIC_TAP))
+    via(cell, x, middle(LOGIC_TAP), "met1", "met3")
+
+    # vbl from the top plate out to the left of the capm, down onto the vbl line
+    x, y = VBL_EXIT
+    rect(cell, "met4", x - 0.25, y - 0.25, top.left + 0.5, y + 0.25)
+    via(cell, x, y, "met1", "met4")
+
+    # drive from XCdrive's top plate out to its right, onto the drive trunk
+    x, y = DRIVE_EXIT
+    rect(cell, "met4", drive_top.right - 0.5, y - 0.25, x + 0.25, y + 0.25)
+    via(cell, x, y, "met2", "met4")
+    rect(cell, "met2", DRIVE_X - 0.15, y - 0.185, x, y + 0.185)
+
+
+def draw_supplies(cell, groups):
+    tap(cell, "substrate", 0.1, BOTTOM_TAP[0], RIGHT - 0.1, BOTTOM_TAP[1])
+    hwire(cell, "met1", 0, RIGHT, middle(BOTTOM_TAP), MET1)
+    label(cell, "met1", 1.0, middle(BOTTOM_TAP), "vssa")
+    column = tap(cell, "substrate", LEFT_TAP[0], BOTTOM_TAP[1], LEFT_TAP[1], 15.0)
+    rect(cell, "li1", column.left, BOTTOM_TAP[1] - 0.12, column.right, column.bottom)
+    cluster = tap(cell, "substrate", 0.1, CLUSTER_TAP[0], 5.2, CLUSTER_TAP[1])
+    rect(cell, "li1", column.left, column.top, column.right, cluster.top)
+    rect(cell, "psdm", LEFT_TAP[0] - 0.125, 14.9, LEFT_TAP[1] + 0.125, CLUSTER_TAP[0])
+    tap(cell, "substrate", BIAS_X - 0.1, FILTER_TAP[0], BIAS_X + 13.4, FILTER_TAP[1])
+    tap(cell, "substrate", 0.1, LOGIC_TAP[0], RIGHT - 0.1, LOGIC_TAP[1])
+
+    # well taps under the top rail, the middle of the core, the long sources and the filter mirror
+    sources = groups["sources"].units
+    tap(cell, "well", 0.1, TOP_TAP[0], RIGHT - 0.1, TOP_TAP[1])
+    tap(cell, "well", 0.55, MIDDLE_TAP[0], 14.0, MIDDLE_TAP[1])
+    tap(cell, "well", sources[0].diffusion.left, SOURCE_TAP[0], sources[-1].diffusion.right, SOURCE_TAP[1])
+    tap(cell, "well", 14.3, MIRROR_TAP[0], 22.1, MIRROR_TAP[1])
+
+    # one n-well over every PMOS group; under the stage 1 mirror it stops short of the follower
+    rect(cell, "nwell", -0.08, 20.5, 14.56, LOGIC_P_Y + 1.18)
+    rect(cell, "nwell", MIRROR[0] - 0.18, MIRROR[1] - 0.18, 14.56, 20.5)
+    rect(cell, "nwell", 14.04, SWITCH_P_Y - 0.18, RIGHT + 0.08, LOGIC_P_Y + 1.18)
+    rect(cell, "nwell", sources[0].diffusion.left - 0.18, SOURCE_TAP[0] - 0.18, RIGHT + 0.08, TOP_TAP[1])
+
+    # n implant over the tail and filter pair columns
+    rect(cell, "nsdm", TAIL_X - 0.125, COLUMN_Y - 0.125, FILTER_X + 4.58 + 0.125, 14.75 + 0.125)
+    rect(cell, "nsdm", LIMIT[0] - 0.125, 14.75, LIMIT[0] + 1.58 + 0.125, PAIR[1] - 0.125)
+    return column
+
+
+def wire(cell, groups):
     left_tap = draw_supplies(cell, groups)
     wire_columns(cell, groups, left_tap)
     groups["armed_n_x"] = wire_filter_bias(cell, groups)
-    wire_stage1(cell, groups)
-    wire_limit(cell, groups)
-    groups["hysteresis_x"] = wire_stage2(cell, groups)
+    wire_filter_pair(cell, groups)
+    wire_pair(cell, groups)
+    wire_cluster(cell, groups)
+    wire_limiter(cell, groups)
     wire_pmos(cell, groups)
     wire_supplies(cell, groups)
     wire_logic(cell, groups)
     wire_exits(cell, groups)
     draw_capacitors(cell)
+
+
+def draw_comparator(layout):
+    cell = layout.create_cell("comparator")
+    groups = {}
+    groups["tail"] = draw_tail(cell)
+    groups["filter_pair"] = draw_filter_pair(cell)
+    groups["filter_bias"] = draw_filter_bias(cell)
+    groups["pair"] = draw_pair(cell)
+    groups["cluster"] = draw_cluster(cell)
+    groups["level_n"] = draw_level_n(cell)
+    groups["limit"] = draw_limit(cell)
+    groups["chain"] = draw_chain(cell)
+    groups["limit_mirror"] = draw_limit_mirror(cell)
+    groups["hold"] = draw_hold(cell)
+    groups["mirror"] = draw_mirror(cell)
+    groups["hysteresis_off"] = draw_hysteresis_off(cell)
+    groups["switches"] = draw_switches(cell)
+    groups["filter_mirror"] = draw_filter_mirror(cell)
+    left = groups["filter_mirror"].gate_contacts[1].right + SOURCE_GAP - 0.405
+    groups["sources"], groups["sources_gate"] = draw_sources(cell, left)
+    groups["local"], groups["local_gate"] = draw_local(cell)
+    groups["logic"] = draw_logic(cell)
+    if "wire" in globals():
+        wire(cell, groups)
     merge_npc(cell)
     return cell
 

@@ -521,7 +521,7 @@ class SplitRow:
         self.order = order
 
 
-def split_row(cell, kind, x, y, w, l, order, dummies=True, implant=True, well=True):
+def split_row(cell, kind, x, y, w, l, order, dummies=True, implant=True, well=True, dummy_width=None):
     """Units side by side, one for each letter of `order`, with one gate net a letter.
 
     Neighbours of the same letter share their gate band and a contact column in the
@@ -530,11 +530,13 @@ def split_row(cell, kind, x, y, w, l, order, dummies=True, implant=True, well=Tr
     wide enough for that contact next to a dummy's gate, so all units see the same
     neighbours. (x, y) is the lower left of the first diffusion, a dummy's if there
     are dummies. Returns the units, their contacts by letter, and the dummies' ties.
+    A `dummy_width` draws the dummies narrower than the units, which shortens the row.
     """
     spacing = CONTACT_TO_DIFF[kind]
     gap = snap(spacing + CONTACT + 0.05 + 0.21 + GATE_EXTENSION + 0.004)
     pitch = w + gap
-    first = x + (pitch if dummies else 0)
+    dummy = w if dummy_width is None else dummy_width
+    first = x + (dummy + gap if dummies else 0)
     count = len(order)
     drawn = [mos(cell, kind, first + i * pitch, y, w, l, 1, None, "R90", implant=False, well=False)
              for i in range(count)]
@@ -570,20 +572,20 @@ def split_row(cell, kind, x, y, w, l, order, dummies=True, implant=True, well=Tr
     ties = []
     if dummies:
         for side in (-1, 1):
-            anchor = first - pitch if side < 0 else first + count * pitch
-            dummy = mos(cell, kind, anchor, y, w, l, 1, None, "R90", implant=False, well=False)
-            outer = dummy.diffusion.left if side < 0 else dummy.diffusion.right
+            anchor = first - gap - dummy if side < 0 else first + (count - 1) * pitch + w + gap
+            device = mos(cell, kind, anchor, y, dummy, l, 1, None, "R90", implant=False, well=False)
+            outer = device.diffusion.left if side < 0 else device.diffusion.right
             near = outer + side * spacing
             far = outer + side * (spacing + CONTACT)
-            side_contact(cell, kind, dummy.gates[0], outer, side)
-            for terminal in dummy.terminals:
+            side_contact(cell, kind, device.gates[0], outer, side)
+            for terminal in device.terminals:
                 rect(cell, "li1", far, terminal.bottom, outer, terminal.top)
-            ends = dummy.terminals
+            ends = device.terminals
             ties.append(rect(cell, "li1", near, ends[0].bottom, far, ends[-1].top))
 
     # implant and well over the whole row
-    low_x = first - (pitch if dummies else 0)
-    high_x = first + (count - 1) * pitch + w + (pitch if dummies else 0)
+    low_x = first - (dummy + gap if dummies else 0)
+    high_x = first + (count - 1) * pitch + w + (gap + dummy if dummies else 0)
     length = drawn[0].diffusion.height()
     if implant:
         grow = IMPLANT_ENCLOSURE
@@ -640,3 +642,27 @@ def moved_boxes(item, trans):
         copy.__dict__ = {key: moved_boxes(value, trans) for key, value in item.__dict__.items()}
         return copy
     return item
+
+
+def gate_bridge(cell, device, indices, side, pad_x, offset=0.34):
+    """Poly bar joining some gates of an R0 device, `offset` beyond its diffusion.
+
+    The bar lies above (side 1) or below (side -1) the diffusion, clear of the other
+    gates' ends, so that the gates of two nets can be joined on opposite sides. It runs
+    on to a licon pad centred at x = pad_x, whose li1 box is returned. Terminal strips
+    may cross the bar on li1 away from the pad.
+    """
+    box = device.diffusion
+    edge = box.top if side > 0 else box.bottom
+    near, far = sorted((edge + side * offset, edge + side * (offset + CONTACT + 2 * LI_ENCLOSURE)))
+    gates = [device.gates[i] for i in indices]
+    left = min([gate.left for gate in gates] + [pad_x - CONTACT / 2 - 0.05])
+    right = max([gate.right for gate in gates] + [pad_x + CONTACT / 2 + 0.05])
+    rect(cell, "poly", left, near, right, far)
+    for gate in gates:
+        rect(cell, "poly", gate.left, min(edge, near), gate.right, max(edge, far))
+    low = near + LI_ENCLOSURE
+    rect(cell, "licon", pad_x - CONTACT / 2, low, pad_x + CONTACT / 2, low + CONTACT)
+    grow = NPC_ENCLOSURE
+    rect(cell, "npc", pad_x - CONTACT / 2 - grow, low - grow, pad_x + CONTACT / 2 + grow, low + CONTACT + grow)
+    return rect(cell, "li1", pad_x - CONTACT / 2, near, pad_x + CONTACT / 2, far)

@@ -13,8 +13,10 @@ XMtail7 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 XMtail8 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * stage 1 pair, wide for weak inversion and low Vgs at ss_cold
-XMinput load vout tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbaseline decision vbl tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both are drawn as two w=2 fingers on one diffusion in ABBA order, so the
+* decision node holds only the shared middle drain.
+XMinput load vout tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=0.58 pd=9.16 ps=4.58
+XMbaseline decision vbl tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 1 mirror
 * Its gm/I sets how much of its Vt mismatch reaches the threshold. At w=1 l=2
@@ -147,8 +149,8 @@ XMprecharge_p vbl precharge_n vref vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=
 * some 50 to 90 fF of DAC wiring and units. The cascode keeps that off the
 * decision node, which stage 2 must hold with a follower of a few uS. The sink
 * then rests between 0.15 V and 0.3 V, where the DAC's plain mirrors are still
-* saturated.
-XMcascode decision vref sum vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* saturated. Two w=2 fingers share their drain on the decision node.
+XMcascode decision vref sum vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * local PMOS bias line, one unit
 * Stage 2 and the level shifter swing their drains rail to rail, and in the
@@ -158,12 +160,15 @@ XMlocal_sink local_pbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29
 XMlocal_diode local_pbias local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 2 amplifier and load, 500 nA
-XMamplifier drive decision vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The amplifier is short, because its gate was most of the decision node's
+* capacitance, which sets the stage 2 loop's second pole. At l=0.15 its Vgs at
+* 500 nA stays within 30 mV of the l=0.5 device's, so drive rests where it did.
+XMamplifier drive decision vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdrive1 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdrive2 drive local_pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stage 2 compensation, about 35 fF for 60 deg at code 0 and ff_hot
-XCdrive drive vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* stage 2 compensation, 14 fF beside the 6 fF of drive's wiring, for 60 deg at code 0
+XCdrive drive vssa sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * stage 2 feedback
 * The follower sources the sink current at rest. The diode to drive takes the
@@ -171,7 +176,8 @@ XCdrive drive vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * which has no headroom with this high-threshold PMOS.
 * Follower and amplifier are sized so that drive rests below the pull-up's
 * saturation limit at ss_cold (1.43 V at 1.62 V).
-XMfollower vdda drive decision vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The follower is drawn as two w=1 fingers around one source on the decision node.
+XMfollower vdda drive decision vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.29 pd=5.16 ps=2.58
 XMclamp decision decision drive vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level shifter, three units of pull-up
@@ -190,11 +196,6 @@ XMinverter1_n level_n level vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0
 XMinverter1_p level_n level vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMinverter2_n hit level_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMinverter2_p hit level_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* edge kick
-* A small gate capacitor from level back to the decision node gives a short
-* push in the direction of each transition, so that the edges are clean.
-XMkick decision level decision vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hysteresis, two long PMOS in series on the local line, 15 nA
 * While hit is high the current is steered into the decision node, so that
