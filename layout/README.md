@@ -76,11 +76,13 @@ These are the rules that failed while the bias leaf was drawn, and the ones that
 
 ## Wire load on fast nodes
 
-In the comparator, the level shifter's output (`level`) and stage 2's output (`drive`) are driven by a
-few hundred nA, and stage 1's nodes (`decision`, `load`) carry the threshold's overdrive current. A few
-fF of wire on any of them show directly in the firing delay and the time-walk, so keep the devices on
-such a node next to each other and route them first. Magic reports the wire load as coupling
-capacitors in `build/extracted/LEAF.spice`, which you can total by net.
+In the comparator, stage 1's nodes (`decision`, `load`) carry the threshold's overdrive current, and the
+level shifter's output (`level`) and stage 2's output (`drive`) are driven by a few hundred nA. The decision
+node matters most: with the follower carrying only the code 0 sink, its capacitance sets the stage 2 loop's
+second pole, and each femtofarad on it raises the threshold at ss_cold by about 13 e, which comes off the
+1700 e hit's overdrive in the time-walk. Keep the devices on such a node next to each other and route them
+first. Magic reports the wire load as coupling capacitors in `build/extracted/LEAF.spice`, which you can
+total by net.
 
 Magic also gives a transistor whose source and drain are on one net (a MOS capacitor, or a dummy tied to
 its gate net) the whole net's junction area and perimeter on its source, while the other transistors on
@@ -89,18 +91,30 @@ a rail where the gate net is a fast node.
 
 ## Comparator leaf
 
-The comparator is 28.3 by 32.4 um (915 um2, bounding box with the implants). The stage 1 tail (XMtail1 to
-8 under XMlocal_sink), the stage 1 pair (XMinput and XMbaseline as ABBA units of w = 2) and the filter
-pair stand as turned columns at the lower left, the filter bias units in two rows at the lower right.
-Stage 2 and the stage 1 mirror sit above the columns, with the local PMOS row and the logic band above
-them. The filter mirror and the six l = 20 sources stand at the right. XCbaseline lies over x 5.9 to
-27.9 um, y 0.5 to 23.5 um, with vbl leaving on met4 to the left of the stage 1 pair, and XCdrive over the
-local PMOS row. Every port is on met2 at an edge, except the met1 rails.
+The comparator is 28.3 by 32.4 um (915 um2, bounding box with the implants). Its fast core stands in the
+upper left, under the local PMOS row:
+
+- The stage 1 pair is one diffusion of four w=2 fingers in ABBA order (XMinput outside, XMbaseline
+  inside), right under the stage 1 mirror. Its B gates are joined above the diffusion to a pad at the right
+  end (`vbl`), its A gates below it to a pad at the left end (`vout`). `decision` leaves the shared middle
+  drain on li1 straight up to the two copy units, `load` leaves the outer drains up to the diode units.
+- The cascode and the amplifier stand left of the pair below a met1 decision bus, XMhysteresis_on, XMclamp
+  and XMfollower above it, XMlevel_n beside the amplifier, all on their own tap row. The cascode and the
+  follower are two fingers around one drain on `decision`. XMhysteresis_off stands above the follower in
+  the local row's n-well.
+- XMlimit stands under the `vout` pad. The limiter bias (XMlimit_replica and XMlimit_off in series, with
+  XMlimit_diode and XMlimit_copy above them) and the hold switches stand right of the filter switches.
+
+The tail column stands at the lower left. The filter pair column has dummies of w=0.42, so that it ends
+under the core. The filter bias units, the filter mirror, the six l = 20 sources and the logic band keep
+their places. XCbaseline lies over x 5.9 to 27.9 um, y 0.5 to 23.5 um with its bottom plate on the bottom
+rail, and XCdrive (2.5 by 2.5 um) over the local row at the upper left with its bottom plate on the logic
+tap's rail. Every port is on met2 at an edge, except the met1 rails.
 
 | Port | Edge, metal | Position (um) |
 |---|---|---|
-| `vout` | top, met2 | x = 6.42 |
-| `sum` | bottom, met2 | x = 3.0 |
+| `vout` | top, met2 | x = 6.135 |
+| `sum` | bottom, met2 | x = 2.075 |
 | `hit` | right, met2 | y = 31.24 |
 | `nbias`, `vref`, `pbias`, `startup` | left, met2 | y = 0.775, 16.1, 24.5, 27.2 |
 | `vssa` | bottom rail, met1 (also the logic tap's rail at the top) | y = 0.205 |
@@ -111,28 +125,53 @@ local PMOS row. Every port is on met2 at an edge, except the met1 rails.
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules (`signoff run CONFIG --only drc,lvs,pex -j 2`) | 0 errors |
-| LVS (`signoff extract CONFIG comparator`) | match, 105 transistors and 2 MIMs, sizes within 1 % |
+| LVS (`signoff extract CONFIG comparator`) | match, sizes within 1 % |
 | Bounding box | 28.3 by 32.4 um, 915 um2 |
 
-The extracted comparator is slower than its schematic. With the comparator's `layout` key in a scratch
-copy of `signoff/punzel.toml`, a scratch bench fired the channel at code 10 (the schematic's other leaves
-around the extracted comparator):
-
-| Firing delay at code 10 | Schematic | Extracted |
+| Net | Wire, extracted | Junction |
 |---|---|---|
-| tt, 1700 / 6000 / 20000 e | 28.9 / 19.9 / 17.6 ns | 43.1 / 28.4 / 25.1 ns |
-| ss_cold, 1700 / 6000 / 20000 e | 43.0 / 26.4 / 23.4 ns | 91.7 / 37.8 / 33.7 ns |
+| `decision` | 3.1 fF | 2.0 um2 |
+| `load` | 3.2 fF | 1.5 um2 |
+| `drive` | 5.5 fF, beside XCdrive's 14 fF | 2.0 um2 |
+| `level` | 6.6 fF | 2.0 um2 |
+| `vout` | 4.5 fF | 0.1 um2 |
 
-The timewalk bench gives 37.1 ns at ss_cold (schematic 21.7 ns) and 21.6 ns at tt (schematic 16.1 ns),
-and the hit bench 9 counts at tt (schematic 8). The remaining wire load is on `decision`, `load` and
-`vout`, which run 9 to 29 um between the stage 1 column and stage 2.
+The results below come from `signoff sim` on a scratch copy of `signoff/punzel.toml` in which the
+comparator's `layout` key is set, so the comparator is its extracted netlist and the other leaves are
+schematics. The schematic column is `signoff/punzel.toml` itself. The loop bench finds a loop's device by
+its drain or source net, and Magic lists a transistor's source and drain in either order, so the bench
+stops on the extracted netlist. Its extracted figures come from a copy of that netlist with every
+transistor turned to its schematic's orientation, listed as the comparator's `schematic`.
+
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| Time-walk, tt / ss_cold / ss_hot / ff_hot | at most 30 ns | 13.1 / 22.1 / 20.2 / 11.0 ns | 15.3 / 23.2 / 19.8 / 12.4 ns |
+| ToT count of a 6000 e hit at tt | 3 to 8 | 7 | 7 |
+| ToT count of a 6000 e hit, other corners | 1 to 14 | 5 to 9 | 6 to 9 |
+| Stage 2 margin, worst of codes 0, 16 and 31 | at least 60 deg | 61.1 deg (tt) | 62.1 deg (ss_cold) |
+| Follower margin, worst | at least 60 deg | 82.5 deg | 80.2 deg |
+| Amplifier loop margin, worst | at least 60 deg | 60.9 deg | 63.4 deg |
+| Idle current at tt | at most 10 uA | 9.049 uA | 9.049 uA |
+| Threshold at code 16, tt | 1400 to 1600 e | 1418 e | 1504 e |
+| ENC, worst | at most 200 e | 148 e (ss_hot) | 145 e (ss_hot) |
+| Power-up, count difference | 0 | 0 | 0 |
+
+The slow-crossing bench gives one pulse at tt and ff_hot in both views. At ss_cold and ss_hot (both at
+80 C in that bench) `hit` stays high for 104 us (schematic) and 110 us (extracted) after the leakage stops,
+while `vbl` follows `vout` to its new level, and the bench wants it low over the last 50 us of its 150 us
+record, so that row gives no value there.
+
+The extracted thresholds lie 86 e (tt) to 125 e (ss_cold) above the schematic's, most of it from the
+wiring of `decision` and `vout`. At ss the tuning chooses code 15 (1468 e at 27 C and 1.8 V) and the 1700 e
+hit has only 70 to 80 e of overdrive at ss_cold, as the failure note on the comparator's supply
+dependence explains.
 
 ## Leaves
 
 | Leaf | Outline | Area | Ports |
 |---|---|---|---|
 | `bias` | 24.98 by 35.0 um | 874 um2 | `vssa` and `vdda` on met1 rails (bottom of the devices and top), `startup`, `nbias`, `ith`, `vref`, `pbias` on met2 at the right edge (y = 19.9, 21.3, 24.3, 25.3, 30.99 um), `range0` and `range1` on met2 at the bottom edge (x = 1.14, 2.54 um) |
-| `comparator` | 28.3 by 32.4 um | 915 um2 | see the comparator leaf below |
+| `comparator` | 28.3 by 32.4 um | 915 um2 | see the comparator leaf above |
 | `tdac` | 32.5 by 27.8 um | 904 um2 | `vssa` on the met1 rail under the array, `out` on met2 at the top edge (x = 27.4 um), `b4 b3 b0 b1 b2 range0 iref range1` on met2 at the bottom edge (x = 0.825, 5.625, 8.64, 9.94, 11.24, 14.72, 16.02, 17.32 um) |
 
 Both leaves pass the KLayout deck and Magic's full rules with no error, and LVS matches them with sizes
