@@ -6,7 +6,7 @@ The crossing bench at ss_cold and ss_hot (both run at 80 C) stopped with "hit is
 
 ## Cause
 
-When the 10 nA of the uncompensated polarity stops, `vout` does not come back: it settles about 78 mV higher at ss_hot, and `hit` stays high until the baseline copy `vbl` has followed it to within the threshold less the hysteresis. The copy's time constant is longest at the ss process, where its filter reference carries 8 nA.
+When the 10 nA of the uncompensated polarity stops, `vout` does not come back: it settles about 78 mV higher at ss_hot, and `hit` stays high until the baseline copy `vbl` has followed it to within the threshold less the hysteresis. At tt and 80 C the same crossing ends 68 us (schematic) and 74 us (extracted) after the leakage stops.
 
 ## Fix
 
