@@ -535,20 +535,21 @@ def wire_logic(cell, groups):
     li(cell, drain.left, drain.top, drain.right, gate.bottom + 0.185)
     li(cell, drain.left, gate.bottom + 0.015, gate.right, gate.bottom + 0.185)
 
-    # level_n: the keeper, XMflag_clear, inverter 1 and inverter 2
+    # level_n: the keeper, inverter 1 and inverter 2
     tap_to(cell, clear["p_gate"], t3)
-    xs = [clear["p_gate"].center().x, clear["n_gates"][0].center().x, out("inverter1"),
-          pad("inverter2").center().x]
+    xs = [clear["p_gate"].center().x, out("inverter1"), pad("inverter2").center().x]
     for x in xs:
         mcon(cell, x, t3)
     segment(cell, min(xs), max(xs), t3)
 
-    # armed to XMflag_armed
-    gate = clear["n_gates"][1]
-    tap_to(cell, gate, t4)
-    for x in (gate.center().x, out("arm")):
+    # armed to both clear devices
+    gates = clear["n_gates"][:2]
+    for gate in gates:
+        tap_to(cell, gate, t4)
+    xs = [gate.center().x for gate in gates] + [out("arm")]
+    for x in xs:
         mcon(cell, x, t4)
-    segment(cell, gate.center().x, out("arm"), t4)
+    segment(cell, min(xs), max(xs), t4)
 
     # hit to the right edge
     x = out("inverter2")

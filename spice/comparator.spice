@@ -110,15 +110,17 @@ XMfilter_start filter_load startup vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 XCbaseline vbl vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=23
 
 * power-up flag, set by the bias start-up
-* It holds vbl at vref until vout has come down from the rail after power-up,
-* which hit shows by falling. At rest the clear path holds the flag down, so
-* that the operating point has one solution and a hit does nothing.
+* It holds vbl at vref until the arming timer runs out, some 20 us after the
+* bias starts, and vbl then follows vout down through the slew limiter. At rest
+* the clear path holds the flag down, so that the operating point has one
+* solution and a hit does nothing. Clearing on the first fall of hit instead
+* locked up a pixel whose vout rests above the threshold from vref.
 XMflag_p flag flag_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMflag_n flag flag_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMflag_p_n flag_n flag vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMflag_n_n flag_n flag vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMflag_set flag_n startup vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMflag_clear flag level_n flag_clear vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMflag_clear flag armed flag_clear vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMflag_armed flag_clear armed vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * flag buffers for the switches
