@@ -168,8 +168,9 @@ and redraws them. For a 6000 e hit at tt, `hit` is high for 169 ns, and `valid` 
 
 ![Trim DAC sink above code 0 at tt and ss_cold](doc/dac.png)
 
-A whole `.ci/run` in a clean clone took 989 s on 8 cores, of which the spec check of `signoff/punzel.toml`
-took 700 s and that of `signoff/coverage.toml` 247 s. The trim bench is the longest part: 30 mismatch
+A whole `.ci/run` in a clean clone took 989 s and 1265 s in two runs of this revision on 8 cores, of which
+the spec check of `signoff/punzel.toml` took 700 s and 929 s and that of `signoff/coverage.toml` 247 s and
+285 s. The trim bench is the longest part: 30 mismatch
 samples of 28 to 39 transients each.
 
 ## How the figures are measured
