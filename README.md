@@ -22,8 +22,8 @@ The channel is meant to be dropped into a 50 um pixel.
 
 The trim DAC is a plain binary-weighted NMOS mirror with a switch in series with each weight. It sinks from
 the comparator's summing node, under the comparator's sink cascode, so it needs one saturation voltage and no
-cascode bias of its own. The `dac` bench, which holds the output at 0.6 V, gives 98.6 % of the typical span
-at slow, 1.62 V and -40 C.
+cascode bias of its own. The `dac` bench on the schematic, which holds the output at 0.6 V, gives 98.6 % of
+the typical span at slow, 1.62 V and -40 C.
 
 ## Quick start
 
@@ -102,9 +102,9 @@ at every corner. Allow 250 us after power-up before the first hit.
 ## Results
 
 Every figure in the table below, and the trim step under it, comes from `signoff run` on
-`signoff/punzel.toml` and `signoff/coverage.toml` in the CI run of this revision. Every leaf is a schematic in that run, with the estimated wire loads of
-`spice/channel.spice`, so no figure in the table is from an extracted layout, and none is from the model. The
-worst corner is given where a row runs at several.
+`signoff/punzel.toml` and `signoff/coverage.toml` in the CI run of this revision. Every leaf is a schematic
+in that run, with the estimated wire loads of `spice/channel.spice`, so no figure in the table is from an
+extracted layout, and none is from the model. The worst corner is given where a row runs at several.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
